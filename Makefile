@@ -1,0 +1,38 @@
+# bugtick build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+RTL := rtl/bugtick_ctrl.sv rtl/bugtick_seq.sv rtl/bugtick_logic.sv
+
+.PHONY: all netlists logic test wake clean
+
+all: netlists logic
+
+# Netlist each leaf cell as a subcircuit
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Compile the logic for d_cosim
+logic: $(BUILD)/logic/bugtick_logic.vvp
+
+$(BUILD)/logic/bugtick_logic.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s bugtick_logic $(RTL)
+
+# Run the wake bench at typical
+wake: all
+	signoff sim signoff/bugtick.toml wake --corner tt
+
+test: all
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)
