@@ -21,11 +21,15 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # Compile the logic for d_cosim
-logic: $(BUILD)/logic/bugtick_logic.vvp
+logic: $(BUILD)/logic/bugtick_logic.vvp $(BUILD)/logic/bugtick_frames.vvp
 
 $(BUILD)/logic/bugtick_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s bugtick_logic $(RTL)
+
+$(BUILD)/logic/bugtick_frames.vvp: benches/bugtick_frames.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s bugtick_frames $<
 
 # Run the wake bench at typical
 wake: all

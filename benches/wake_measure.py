@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Wake bench figures from the transient that the wake deck writes."""
+
+import os
+import sys
+
+import numpy as np
+
+TAP0 = ("v(xdut.xarray.tp0)", "v(xdut.xarray.tn0)")
+TAP8 = ("v(xdut.xarray.tp8)", "v(xdut.xarray.tn8)")
+FRAMES = 9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_raw(path):
+    """Read an ngspice binary raw file with one real plot."""
+    if not os.path.exists(path):
+        raise MeasureError("no raw file at %s" % path)
+    with open(path, "rb") as handle:
+        blob = handle.read()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError("%s has no binary section" % path)
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    names = []
+    points = variables = None
+    in_variables = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            variables = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise MeasureError("%s holds complex data" % path)
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables and line.strip():
+            fields = line.split()
+            names.append(fields[1].lower())
+    if variables is None or points is None or len(names) != variables:
+        raise MeasureError("%s has a garbled header" % path)
+    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    if data.size != points * variables:
+        raise MeasureError("%s holds %d values, header says %d" % (path, data.size, points * variables))
+    table = data.reshape(points, variables)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, by linear interpolation."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def slopes_at(time, value, times):
+    """Slope of value at the given times, from the bracketing samples."""
+    index = np.clip(np.searchsorted(time, times), 1, len(time) - 1)
+    return (value[index] - value[index - 1]) / (time[index] - time[index - 1])
+
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values)
+    if values.size == 0:
+        raise MeasureError("nothing to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def measure(signals):
+    for name in TAP0 + TAP8 + ("v(pwm)", "v(lock)", "v(pd)", "v(start)", "v(clk)", "i(vvdd)"):
+        if name not in signals:
+            raise MeasureError("the transient has no %s" % name)
+    time = signals.get("time")
+    if time is None:
+        raise MeasureError("the transient has no time axis")
+
+    # Supply and period from the stimulus
+    vdd = float(np.max(signals["v(pd)"]))
+    if vdd < 1.0:
+        raise MeasureError("PD never went high (%.3f V)" % vdd)
+    half = vdd / 2
+    clock_edges = crossings(time, signals["v(clk)"], half)
+    if len(clock_edges) < 4:
+        raise MeasureError("fewer than four CLK edges")
+    period = float(np.median(np.diff(clock_edges)))
+
+    # Wake time
+    pd_fall = crossings(time, signals["v(pd)"], half, rising=False)
+    lock_rise = crossings(time, signals["v(lock)"], half)
+    if len(pd_fall) != 1:
+        raise MeasureError("PD fell %d times, expected once" % len(pd_fall))
+    if len(lock_rise) == 0:
+        raise MeasureError("LOCK never rose")
+    t_pd, t_lock = float(pd_fall[0]), float(lock_rise[0])
+    if t_lock < t_pd:
+        raise MeasureError("LOCK rose before PD fell")
+
+    # Total delay of every rising edge after LOCK: tap 8 against tap 0 of the same edge
+    tap0 = signals[TAP0[0]] - signals[TAP0[1]]
+    tap8 = signals[TAP8[0]] - signals[TAP8[1]]
+    t0 = crossings(time, tap0, 0.0)
+    t8 = crossings(time, tap8, 0.0)
+    t8 = t8[t8 > t_lock]
+    if len(t8) < 4:
+        raise MeasureError("fewer than four tap 8 edges after LOCK")
+    errors = []
+    for edge in t8:
+        launch = t0[np.argmin(np.abs(t0 - (edge - period)))]
+        errors.append(((edge - launch) - period) / period * 100)
+    lock_error = signed_worst(errors)
+
+    # Slopes at the crossings, after LOCK
+    t0_locked = t0[t0 > t_lock]
+    slope0 = float(np.mean(slopes_at(time, tap0, t0_locked))) * 1e-9
+    slope8 = float(np.mean(slopes_at(time, tap8, t8))) * 1e-9
+
+    # Pulse widths of the frames
+    start_rise = crossings(time, signals["v(start)"], half)
+    start_rise = start_rise[start_rise > t_lock]
+    if len(start_rise) == 0:
+        raise MeasureError("no START after LOCK")
+    first_start = float(start_rise[0])
+    pwm = signals["v(pwm)"]
+    pwm_rise = crossings(time, pwm, half)
+    pwm_fall = crossings(time, pwm, half, rising=False)
+    pwm_rise = pwm_rise[pwm_rise > first_start]
+    widths = []
+    for rise in pwm_rise:
+        later = pwm_fall[pwm_fall > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    if len(widths) != FRAMES:
+        raise MeasureError("%d PWM pulses after the first START, expected %d" % (len(widths), FRAMES))
+    tap = period / 8
+    steps = np.diff(widths)
+    step_errors = (steps - tap) / tap * 100
+    step_error_max = float(np.max(np.abs(step_errors)))
+
+    # Supply power over the frames
+    window = (time >= first_start) & (time <= pwm_fall[pwm_fall > first_start][-1])
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("the frame window holds too few points")
+    current = -signals["i(vvdd)"][window]
+    span = time[window][-1] - time[window][0]
+    charge = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time[window])))
+    power = vdd * charge / span * 1e6
+
+    # Highest PWM level from PD falling to the first START
+    early = (time >= t_pd) & (time <= first_start)
+    pwm_early = float(np.max(pwm[early]))
+
+    figures = {
+        "wake_us": (t_lock - t_pd) * 1e6,
+        "wake_cycles": (t_lock - t_pd) / period,
+        "lock_error_pct": lock_error,
+        "step_error_max_pct": step_error_max,
+        "power_uw": power,
+        "slope_tap0_v_per_ns": slope0,
+        "slope_tap8_v_per_ns": slope8,
+        "pwm_max_before_start_v": pwm_early,
+        "period_ns": period * 1e9,
+    }
+    for index, error in enumerate(step_errors):
+        figures["step%d_error_pct" % (index + 1)] = float(error)
+    return figures
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    print("wake_measure: reading %s" % os.path.join(folder, "wake.raw"))
+    try:
+        figures = measure(read_raw(os.path.join(folder, "wake.raw")))
+    except MeasureError as error:
+        print("wake_measure: %s" % error)
+        return 1
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
