@@ -5,9 +5,9 @@ BUILD := build
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-RTL := rtl/bugtick_ctrl.sv rtl/bugtick_seq.sv rtl/bugtick_logic.sv
+RTL := rtl/bugtick_wake.sv rtl/bugtick_ctrl.sv rtl/bugtick_seq.sv rtl/bugtick_logic.sv
 
-.PHONY: all netlists logic test wake clean
+.PHONY: all netlists sheets logic deps test wake clean
 
 all: netlists logic
 
@@ -20,22 +20,27 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# Write the generated sheets again from their scripts
+GENERATED := delay term codedrv
+sheets:
+	for name in $(GENERATED); do python3 cells/gen/$$name.py > cells/bugtick_$$name.sch; done
+
 # Compile the logic for d_cosim
-logic: $(BUILD)/logic/bugtick_logic.vvp $(BUILD)/logic/bugtick_frames.vvp
+logic: $(BUILD)/logic/bugtick_logic.vvp
 
 $(BUILD)/logic/bugtick_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s bugtick_logic $(RTL)
 
-$(BUILD)/logic/bugtick_frames.vvp: benches/bugtick_frames.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s bugtick_frames $<
+# Install the Python packages that the measurements and tests import
+deps:
+	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check numpy pytest
 
 # Run the wake bench at typical
-wake: all
+wake: all deps
 	signoff sim signoff/bugtick.toml wake --corner tt
 
-test: all
+test: all deps
 	python3 -m pytest -q tests
 
 clean:

@@ -8,7 +8,9 @@ import numpy as np
 
 TAP0 = ("v(xdut.xarray.tp0)", "v(xdut.xarray.tn0)")
 TAP8 = ("v(xdut.xarray.tp8)", "v(xdut.xarray.tn8)")
-FRAMES = 9
+CODE = ("v(code2)", "v(code1)", "v(code0)")
+FILL_CYCLES = 8
+LOCK_LIMIT_PCT = 0.25
 
 
 class MeasureError(Exception):
@@ -75,8 +77,30 @@ def signed_worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def pair_delays(time, tap0, tap8, after, period):
+    """Total delay of each rising edge: tap 8 against the tap 0 edge that launched it.
+
+    The first tap 8 edge after the line has filled pairs with the latest tap 0 edge before
+    it, because the line is shorter than a period at its lowest codes. Later edges pair in
+    order, so a line locked to two periods reads as 100 % long, not as locked."""
+    t0 = crossings(time, tap0, 0.0)
+    t8 = crossings(time, tap8, 0.0)
+    t8 = t8[t8 > after]
+    if len(t8) < 4:
+        raise MeasureError("fewer than four tap 8 edges after the line filled")
+    first = np.nonzero(t0 < t8[0])[0]
+    if len(first) == 0:
+        raise MeasureError("no tap 0 edge before the first tap 8 edge")
+    launch = t0[first[-1]:]
+    count = min(len(t8), len(launch))
+    delays = t8[:count] - launch[:count]
+    if np.any(delays <= 0) or np.any(delays > 3 * period):
+        raise MeasureError("tap 8 edges do not pair with tap 0 edges")
+    return t8[:count], delays
+
+
 def measure(signals):
-    for name in TAP0 + TAP8 + ("v(pwm)", "v(lock)", "v(pd)", "v(start)", "v(clk)", "i(vvdd)"):
+    for name in TAP0 + TAP8 + ("v(pwm)", "v(lock)", "v(pd)", "v(start)", "v(clk)", "i(vvdd)") + CODE:
         if name not in signals:
             raise MeasureError("the transient has no %s" % name)
     time = signals.get("time")
@@ -93,7 +117,7 @@ def measure(signals):
         raise MeasureError("fewer than four CLK edges")
     period = float(np.median(np.diff(clock_edges)))
 
-    # Wake time
+    # Power-down release and LOCK
     pd_fall = crossings(time, signals["v(pd)"], half, rising=False)
     lock_rise = crossings(time, signals["v(lock)"], half)
     if len(pd_fall) != 1:
@@ -104,31 +128,44 @@ def measure(signals):
     if t_lock < t_pd:
         raise MeasureError("LOCK rose before PD fell")
 
-    # Total delay of every rising edge after LOCK: tap 8 against tap 0 of the same edge
+    # Total delay error of every edge once the line has filled
     tap0 = signals[TAP0[0]] - signals[TAP0[1]]
     tap8 = signals[TAP8[0]] - signals[TAP8[1]]
-    t0 = crossings(time, tap0, 0.0)
-    t8 = crossings(time, tap8, 0.0)
-    t8 = t8[t8 > t_lock]
-    if len(t8) < 4:
+    t8, delays = pair_delays(time, tap0, tap8, t_pd + FILL_CYCLES * period, period)
+    errors = (delays - period) / period * 100
+    locked = t8 > t_lock
+    if np.count_nonzero(locked) < 4:
         raise MeasureError("fewer than four tap 8 edges after LOCK")
-    errors = []
-    for edge in t8:
-        launch = t0[np.argmin(np.abs(t0 - (edge - period)))]
-        errors.append(((edge - launch) - period) / period * 100)
-    lock_error = signed_worst(errors)
+    lock_error = signed_worst(errors[locked])
+
+    # Wake: LOCK high and every later edge within the limit
+    bad = np.nonzero(np.abs(errors) > LOCK_LIMIT_PCT)[0]
+    if len(bad) and bad[-1] == len(t8) - 1:
+        print("wake_measure: the last edge is outside %.2f %%; wake_us is the run's length" % LOCK_LIMIT_PCT)
+        t_ready = float(time[-1])
+    else:
+        t_ready = max(t_lock, float(t8[bad[-1] + 1]) if len(bad) else t_lock)
 
     # Slopes at the crossings, after LOCK
-    t0_locked = t0[t0 > t_lock]
+    t0_locked = crossings(time, tap0, 0.0)
+    t0_locked = t0_locked[t0_locked > t_lock]
     slope0 = float(np.mean(slopes_at(time, tap0, t0_locked))) * 1e-9
-    slope8 = float(np.mean(slopes_at(time, tap8, t8))) * 1e-9
+    slope8 = float(np.mean(slopes_at(time, tap8, t8[locked]))) * 1e-9
 
-    # Pulse widths of the frames
+    # Frames after LOCK: code at each START, and the PWM pulse that follows it
     start_rise = crossings(time, signals["v(start)"], half)
+    start_fall = crossings(time, signals["v(start)"], half, rising=False)
     start_rise = start_rise[start_rise > t_lock]
     if len(start_rise) == 0:
         raise MeasureError("no START after LOCK")
     first_start = float(start_rise[0])
+    codes = []
+    for rise in start_rise:
+        later = start_fall[start_fall > rise]
+        if len(later) == 0:
+            raise MeasureError("a START never fell")
+        index = min(np.searchsorted(time, later[0] - 1e-9), len(time) - 1)
+        codes.append(sum(1 << bit for bit, name in enumerate(reversed(CODE)) if signals[name][index] > half))
     pwm = signals["v(pwm)"]
     pwm_rise = crossings(time, pwm, half)
     pwm_fall = crossings(time, pwm, half, rising=False)
@@ -138,11 +175,14 @@ def measure(signals):
         later = pwm_fall[pwm_fall > rise]
         if len(later):
             widths.append(later[0] - rise)
-    if len(widths) != FRAMES:
-        raise MeasureError("%d PWM pulses after the first START, expected %d" % (len(widths), FRAMES))
+    if len(widths) != len(codes) or len(codes) < 2:
+        raise MeasureError("%d PWM pulses after the first START, expected %d" % (len(widths), len(codes)))
+
+    # Step between consecutive frames against its code difference, in % of a tap
     tap = period / 8
-    steps = np.diff(widths)
-    step_errors = (steps - tap) / tap * 100
+    widths = np.asarray(widths)
+    steps = np.diff(widths) - np.diff(codes) * tap
+    step_errors = steps / tap * 100
     step_error_max = float(np.max(np.abs(step_errors)))
 
     # Supply power over the frames
@@ -159,8 +199,9 @@ def measure(signals):
     pwm_early = float(np.max(pwm[early]))
 
     figures = {
-        "wake_us": (t_lock - t_pd) * 1e6,
-        "wake_cycles": (t_lock - t_pd) / period,
+        "wake_us": (t_ready - t_pd) * 1e6,
+        "lock_rise_us": (t_lock - t_pd) * 1e6,
+        "wake_cycles": (t_ready - t_pd) / period,
         "lock_error_pct": lock_error,
         "step_error_max_pct": step_error_max,
         "power_uw": power,
@@ -168,6 +209,7 @@ def measure(signals):
         "slope_tap8_v_per_ns": slope8,
         "pwm_max_before_start_v": pwm_early,
         "period_ns": period * 1e9,
+        "frames": len(codes),
     }
     for index, error in enumerate(step_errors):
         figures["step%d_error_pct" % (index + 1)] = float(error)

@@ -2,25 +2,29 @@
 
 // Bugtick lock controller
 module bugtick_ctrl #(
-    parameter int R = 8
+    parameter int C0_FAST = 41,
+    parameter int C0_SLOW = 100
 ) (
     input  wire        CLK,
-    input  wire        PD,
+    input  wire        RESET,
     input  wire        SLOW,
     input  wire        EDGE4,
     input  wire        EDGE8,
     output logic [6:0] COARSE,
-    output logic [3:0] FINE,
+    output logic [5:0] FINE,
     output logic [8:1] VERN,
     output logic       LOCK
 );
 
-    localparam int CARRY = 8 * R;
-    localparam logic [6:0] F_START = 7'd32;
+    typedef enum logic [2:0] {FILL, PROBE, BISECT, WINDOW, SEARCH, TRACK} state_t;
 
-    typedef enum logic [2:0] {FILL, PROBE, BISECT, WINDOW, SAR, TRACK} state_t;
+    localparam logic [8:0] F_MID = 9'd256;
 
-    // Vernier units in the spread order U1 U5 U3 U7 U2 U6 U4 U8
+    // Run the coarse searches 32 units below mid-scale. The fine search then ends within
+    // about half a coarse step of the middle, so tracking has room both ways.
+    localparam logic [8:0] F_WINDOW = 9'd224;
+
+    // Turn on vernier units in the spread order U1 U5 U3 U7 U2 U6 U4 U8
     function automatic logic [8:1] spread(input logic [2:0] count);
         logic [8:1] units;
         units[1] = count > 3'd0;
@@ -34,240 +38,180 @@ module bugtick_ctrl #(
         return units;
     endfunction
 
-    // Release PD through two flops
-    logic [1:0] ready;
-    always_ff @(posedge CLK or posedge PD)
-        if (PD) ready <= 2'b00;
-        else    ready <= {ready[0], 1'b1};
+    state_t     state;
+    logic [1:0] timer;
+    logic [6:0] coarse;
+    logic [8:0] fine;
+    logic [7:0] low, high;
+    logic [3:0] position;
+    logic       late4, late8, first;
 
-    wire reset = ~ready[1];
+    wire searching = state != TRACK;
 
-    // Capture the detectors once a cycle
-    logic late4, late8;
-    always_ff @(posedge CLK or posedge reset)
-        if (reset) begin
+    // Intercept of the line in codes at this rate
+    wire [7:0] intercept = SLOW ? 8'(C0_SLOW) : 8'(C0_FAST);
+    wire [8:0] span = {2'b00, coarse} + {1'b0, intercept};
+
+    // Next probe raises code plus intercept by at most 1.5 times
+    wire [9:0] grown = {1'b0, span} + {2'b00, span[8:1]};
+    wire [9:0] grown_code = grown - {2'b00, intercept};
+    wire [6:0] probe_next = (grown_code > 10'd127) ? 7'd127 : grown_code[6:0];
+
+    // Take one detector decision a cycle
+    always_ff @(posedge CLK or posedge RESET)
+        if (RESET) begin
             late4 <= 1'b0;
             late8 <= 1'b0;
         end else begin
-            late4 <= EDGE4;
+            if (searching) late4 <= EDGE4;
             late8 <= EDGE8;
         end
 
-    state_t     state, state_next;
-    logic [2:0] timer, timer_next;
-    logic [6:0] coarse, coarse_next;
-    logic [6:0] fine, fine_next;
-    logic [7:0] low, low_next;
-    logic [7:0] high, high_next;
-    logic [2:0] position, position_next;
-    logic       first, first_next;
-    logic       moved_down, moved_down_next;
-    logic       bracketed, bracketed_next;
-    logic [1:0] carried, carried_next;
-    logic       lock_next;
-    wire        carried_last = carried[0];
+    // Split the bounds on the decision just read. The bound arithmetic is held still
+    // outside the coarse searches to save power while tracking.
+    wire       late = (state == PROBE || state == BISECT) ? late4 : (state == WINDOW) && late8;
+    wire [7:0] low_next = late ? low : {1'b0, coarse};
+    wire [7:0] high_next = late ? {1'b0, coarse} : high;
+    wire [8:0] bound_sum = {1'b0, low_next} + {1'b0, high_next};
+    wire [6:0] middle = bound_sum[7:1];
+    wire       bracketed = high_next - low_next == 8'd1;
 
-    // Bisection shared by the coarse and window searches
-    wire        late = (state == PROBE || state == BISECT) ? late4 : late8;
-    wire [7:0]  split_low = late ? low : {1'b0, coarse};
-    wire [7:0]  split_high = late ? {1'b0, coarse} : high;
-    wire [8:0]  split_sum = split_low + split_high;
-    wire [6:0]  midpoint = split_sum[7:1];
-    wire [6:0]  result = split_low[6:0];
-    wire        bisected = (split_high - split_low) <= 8'd1;
+    // Size the window from the U4 result, (c4 + c0) x 5/16 each side. Its bounds are
+    // taken as early and late without a test, so the high bound sits one code past it.
+    wire [8:0] result_span = {1'b0, low_next} + {1'b0, intercept};
+    wire [10:0] result_scaled = ({2'b00, result_span} << 2) + {2'b00, result_span};
+    wire [6:0] half_width = result_scaled[10:4];
+    wire [7:0] window_low = (low_next > {1'b0, half_width}) ? low_next - {1'b0, half_width} : 8'd0;
+    wire [8:0] window_top = {1'b0, low_next} + {2'b00, half_width};
+    wire [7:0] window_high = (window_top > 9'd127) ? 8'd128 : window_top[7:0] + 8'd1;
+    wire [8:0] window_sum = {1'b0, window_low} + {1'b0, window_high};
+    wire [6:0] window_middle = window_sum[7:1];
 
-    // Window around the coarse result, clamped to the code range
-    wire [7:0]  width = SLOW ? 8'd64 : 8'd32;
-    wire [7:0]  window_low = (split_low > width) ? split_low - width : 8'd0;
-    wire [7:0]  window_high = (split_low + width < 8'd128) ? split_low + width : 8'd128;
-    wire [8:0]  window_sum = window_low + window_high;
-    wire [6:0]  window_mid = window_sum[7:1];
+    // Keep or drop the bit under test of F
+    wire [8:0] bit_tested = 9'd1 << position;
+    wire [8:0] fine_kept = late8 ? fine & ~bit_tested : fine;
 
-    // Successive approximation of F
-    logic [6:0] fine_kept;
-    always_comb begin
-        fine_kept = fine;
-        if (late8) fine_kept[position] = 1'b0;
-    end
+    // Pair of tracking decisions
+    wire down = first && late8;
+    wire up = !first && !late8;
+    wire split = first != late8;
+    wire step_down = down && fine != 9'd0;
+    wire step_up = up && fine != 9'd511;
 
-    // Tracking move from a chopped pair
-    logic want_down, want_up, split, moved, carry, reversal;
-    logic [6:0] track_coarse, track_fine;
+    // Next F, shared by the code flops and the vernier decode
+    logic [8:0] fine_next;
 
     always_comb begin
-        want_down = first && late8;
-        want_up = !first && !late8;
-        split = first != late8;
-        track_coarse = coarse;
-        track_fine = fine;
-        moved = 1'b0;
-        carry = 1'b0;
-        if (want_down) begin
-            if (fine != 7'd0) begin
-                track_fine = fine - 7'd1;
-                moved = 1'b1;
-            end else if (coarse != 7'd0) begin
-                track_coarse = coarse - 7'd1;
-                track_fine = 7'(CARRY - 1);
-                moved = 1'b1;
-                carry = 1'b1;
-            end
-        end else if (want_up) begin
-            if (fine != 7'd127) begin
-                track_fine = fine + 7'd1;
-                moved = 1'b1;
-            end else if (coarse != 7'd127) begin
-                track_coarse = coarse + 7'd1;
-                track_fine = 7'(128 - CARRY);
-                moved = 1'b1;
-                carry = 1'b1;
-            end
-        end
-        reversal = moved && (bracketed || want_down != moved_down);
-    end
-
-    // Step sequence
-    always_comb begin
-        state_next = state;
-        timer_next = timer + 3'd1;
-        coarse_next = coarse;
         fine_next = fine;
-        low_next = low;
-        high_next = high;
-        position_next = position;
-        first_next = first;
-        moved_down_next = moved_down;
-        bracketed_next = bracketed;
-        carried_next = carried;
-        lock_next = LOCK;
-
-        case (state)
-            // Wait for the line to fill, then read the first probe
-            FILL:
-                if (timer == 3'd7) begin
-                    state_next = PROBE;
-                    timer_next = 3'd2;
-                end
-
-            // Double the coarse code until U4 reads late
-            PROBE:
-                if (timer == 3'd2) begin
-                    timer_next = 3'd0;
-                    low_next = split_low;
-                    high_next = split_high;
-                    if (!late && coarse != 7'd127) begin
-                        coarse_next = (coarse == 7'd64) ? 7'd127 : coarse << 1;
-                    end else if (late && !bisected) begin
-                        state_next = BISECT;
-                        coarse_next = midpoint;
-                    end else begin
-                        state_next = WINDOW;
-                        low_next = window_low;
-                        high_next = window_high;
-                        coarse_next = window_mid;
-                    end
-                end
-
-            // Bisect between the last early and the first late code
-            BISECT:
-                if (timer == 3'd2) begin
-                    timer_next = 3'd0;
-                    low_next = split_low;
-                    high_next = split_high;
-                    if (!bisected) begin
-                        coarse_next = midpoint;
-                    end else begin
-                        state_next = WINDOW;
-                        low_next = window_low;
-                        high_next = window_high;
-                        coarse_next = window_mid;
-                    end
-                end
-
-            // Bisect the coarse code on U8 inside the window
-            WINDOW:
-                if (timer == 3'd2) begin
-                    timer_next = 3'd0;
-                    low_next = split_low;
-                    high_next = split_high;
-                    if (!bisected) begin
-                        coarse_next = midpoint;
-                    end else begin
-                        state_next = SAR;
-                        coarse_next = result;
-                        fine_next = 7'd64;
-                        position_next = 3'd6;
-                    end
-                end
-
-            // Decide one bit of F a step, MSB first
-            SAR:
-                if (timer == 3'd2) begin
-                    timer_next = 3'd0;
-                    if (position != 3'd0) begin
-                        fine_next = fine_kept | (7'd1 << (position - 3'd1));
-                        position_next = position - 3'd1;
-                    end else begin
-                        // The search leaves the target between F and F + 1, so the first
-                        // move of tracking counts as a reversal whichever way it goes.
-                        state_next = TRACK;
-                        fine_next = fine_kept;
-                        bracketed_next = 1'b1;
-                        carried_next = 2'b00;
-                    end
-                end
-
-            // Move F by one for each agreeing pair of decisions
-            TRACK:
-                if (timer == 3'd2) begin
-                    first_next = late8;
-                end else if (timer == 3'd3) begin
-                    timer_next = 3'd0;
-                    coarse_next = track_coarse;
-                    fine_next = track_fine;
-                    if (moved) moved_down_next = want_down;
-                    bracketed_next = 1'b0;
-                    carried_next = {carried_last, carry};
-                    if ((reversal || split) && !carry && carried == 2'b00)
-                        lock_next = 1'b1;
-                end
-
-            default: state_next = FILL;
-        endcase
+        if (state == SEARCH && timer == 2'd2)
+            fine_next = (position != 4'd0) ? fine_kept | (bit_tested >> 1) : fine_kept;
+        if (state == TRACK && timer == 2'd3) begin
+            if (step_down) fine_next = fine - 9'd1;
+            if (step_up) fine_next = fine + 9'd1;
+        end
     end
 
-    always_ff @(posedge CLK or posedge reset)
-        if (reset) begin
+    // Search and tracking
+    always_ff @(posedge CLK or posedge RESET)
+        if (RESET) begin
             state <= FILL;
-            timer <= 3'd0;
+            timer <= 2'd0;
             coarse <= 7'd1;
-            fine <= F_START;
+            fine <= F_WINDOW;
             low <= 8'd0;
             high <= 8'd128;
-            position <= 3'd6;
+            position <= 4'd8;
             first <= 1'b0;
-            moved_down <= 1'b1;
-            bracketed <= 1'b0;
-            carried <= 2'b00;
-            VERN <= '0;
             LOCK <= 1'b0;
         end else begin
-            state <= state_next;
-            timer <= timer_next;
-            coarse <= coarse_next;
+            timer <= timer + 2'd1;
             fine <= fine_next;
-            low <= low_next;
-            high <= high_next;
-            position <= position_next;
-            first <= first_next;
-            moved_down <= moved_down_next;
-            bracketed <= bracketed_next;
-            carried <= carried_next;
-            VERN <= spread(fine_next[2:0]);
-            LOCK <= lock_next;
+
+            case (state)
+                // Let the line fill on the first probe
+                FILL:
+                    if (timer == 2'd3) begin
+                        state <= PROBE;
+                        timer <= 2'd0;
+                    end
+
+                // Climb the probe list until U4 reads late
+                PROBE:
+                    if (timer == 2'd2) begin
+                        timer <= 2'd0;
+                        low <= low_next;
+                        high <= high_next;
+                        if (late && !bracketed) begin
+                            state <= BISECT;
+                            coarse <= middle;
+                        end else if (late || coarse == 7'd127) begin
+                            state <= WINDOW;
+                            low <= window_low;
+                            high <= window_high;
+                            coarse <= window_middle;
+                        end else begin
+                            coarse <= probe_next;
+                        end
+                    end
+
+                // Bisect between the last early and the first late probe
+                BISECT:
+                    if (timer == 2'd2) begin
+                        timer <= 2'd0;
+                        low <= low_next;
+                        high <= high_next;
+                        coarse <= middle;
+                        if (bracketed) begin
+                            state <= WINDOW;
+                            low <= window_low;
+                            high <= window_high;
+                            coarse <= window_middle;
+                        end
+                    end
+
+                // Bisect the window on U8 with F at mid-scale
+                WINDOW:
+                    if (timer == 2'd2) begin
+                        timer <= 2'd0;
+                        low <= low_next;
+                        high <= high_next;
+                        coarse <= middle;
+                        if (bracketed) begin
+                            state <= SEARCH;
+                            fine <= F_MID;
+                            coarse <= low_next[6:0];
+                        end
+                    end
+
+                // Decide one bit of F a step, MSB first
+                SEARCH:
+                    if (timer == 2'd2) begin
+                        timer <= 2'd0;
+                        if (position != 4'd0)
+                            position <= position - 4'd1;
+                        else
+                            state <= TRACK;
+                    end
+
+                // Move F by one for each pair of decisions that agree. The fine search
+                // leaves the target between F and F + 1, so the first move is a reversal.
+                TRACK:
+                    if (timer == 2'd2) begin
+                        first <= late8;
+                    end else if (timer == 2'd3) begin
+                        if (split || step_down || step_up) LOCK <= 1'b1;
+                    end
+
+                default: state <= FILL;
+            endcase
         end
 
+    // Drive the vernier units from a flop so that the code lines never glitch
+    always_ff @(posedge CLK or posedge RESET)
+        if (RESET) VERN <= '0;
+        else VERN <= spread(fine_next[2:0]);
+
     assign COARSE = coarse;
-    assign FINE = fine[6:3];
+    assign FINE = fine[8:3];
 
 endmodule

@@ -35,9 +35,14 @@ def pulses(time, spans, edge=100e-12):
     return value
 
 
-def synthetic(delay_errors=None, step_offsets=None, lock_time=2e-6, frames=9, pwm_glitch=0.0):
-    """A transient with lock at lock_time, total delays T*(1+error) and nine frames."""
-    cycles = 60
+FRAME_CODES = [0, 1, 2, 3, 4, 5, 6, 7, 0, 4, 0, 7]
+SEARCH_CYCLES = 12
+
+
+def synthetic(delay_errors=None, step_offsets=None, lock_time=2e-6, frames=None, pwm_glitch=0.0):
+    """A transient with lock at lock_time, total delays T*(1+error) and back-to-back two-cycle frames."""
+    codes = FRAME_CODES if frames is None else frames
+    cycles = 70
     time = np.arange(0, cycles * PERIOD, STEP)
     clock_edges = PERIOD / 4 + PERIOD * np.arange(cycles)
     signals = {"time": time}
@@ -48,6 +53,8 @@ def synthetic(delay_errors=None, step_offsets=None, lock_time=2e-6, frames=9, pw
     # taps: tap 0 two taps after each CLK edge, tap 8 one total delay later
     tap0_times = clock_edges + 2 * TAP
     errors = np.zeros(cycles) if delay_errors is None else np.resize(delay_errors, cycles)
+    # the search starts at the lowest code, where the line is shorter than a period
+    errors[:SEARCH_CYCLES] = np.minimum(errors[:SEARCH_CYCLES], -40.0)
     tap8_times = tap0_times + PERIOD * (1 + errors / 100)
     tap0 = ramp(time, tap0_times, 3e-9, -VDD, VDD)
     tap8 = ramp(time, tap8_times, 3e-9, -VDD, VDD)
@@ -56,17 +63,24 @@ def synthetic(delay_errors=None, step_offsets=None, lock_time=2e-6, frames=9, pw
     signals["v(xdut.xarray.tp8)"] = (tap8 + VDD) / 2
     signals["v(xdut.xarray.tn8)"] = (VDD - tap8) / 2
 
-    # frames: START one cycle, the pulse rises at ph0 and falls code taps later
-    offsets = np.zeros(frames) if step_offsets is None else np.asarray(step_offsets)
+    # frames: START and CODE for one cycle, the pulse rises at ph0 of the next cycle
+    # and falls CODE taps into the cycle after
+    offsets = np.zeros(len(codes)) if step_offsets is None else np.asarray(step_offsets)
     first = int(np.ceil((lock_time + 16 * PERIOD) / PERIOD))
     starts, spans = [], []
-    for frame in range(frames):
+    code_spans = {0: [], 1: [], 2: []}
+    for frame, code in enumerate(codes):
         cycle = first + 2 * frame
-        code = frame if frame < 8 else 8
-        starts.append((clock_edges[cycle - 1] + 1e-9, clock_edges[cycle] + 1e-9))
+        launch = (clock_edges[cycle - 1] + 1e-9, clock_edges[cycle] + 1e-9)
+        starts.append(launch)
+        for bit in range(3):
+            if code >> bit & 1:
+                code_spans[bit].append(launch)
         rise = tap0_times[cycle]
         spans.append((rise, rise + PERIOD + code * TAP + offsets[frame]))
     signals["v(start)"] = pulses(time, starts)
+    for bit in range(3):
+        signals["v(code%d)" % bit] = pulses(time, code_spans[bit])
     signals["v(pwm)"] = pulses(time, spans) + pwm_glitch * (time > 300e-9) * (time < 310e-9)
     signals["i(vvdd)"] = np.full_like(time, -50e-6)
     return signals
@@ -111,7 +125,7 @@ def test_worst_delay_in_both_orders(tmp_path):
 
 def test_step_error_picks_the_worst(tmp_path):
     # frame 3 ends 10 % of a tap late: step 3 is 10 % long and step 4 10 % short
-    offsets = np.zeros(9)
+    offsets = np.zeros(len(FRAME_CODES))
     offsets[3] = 0.1 * TAP
     write_raw(tmp_path / "wake.raw", synthetic(step_offsets=offsets))
     figures = wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
@@ -125,6 +139,35 @@ def test_step_error_picks_the_worst(tmp_path):
     assert figures["step_error_max_pct"] == pytest.approx(25.0, abs=0.1)
 
 
+def test_back_to_back_pair_error(tmp_path):
+    print("the code 0 frame after a code 4 frame ends 30 % of a tap early")
+    offsets = np.zeros(len(FRAME_CODES))
+    offsets[10] = -0.3 * TAP
+    write_raw(tmp_path / "wake.raw", synthetic(step_offsets=offsets))
+    figures = wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+    assert figures["step_error_max_pct"] == pytest.approx(30.0, abs=0.1)
+    assert figures["step10_error_pct"] == pytest.approx(-30.0, abs=0.1)
+    assert figures["step11_error_pct"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_line_locked_to_two_periods(tmp_path):
+    print("a line that starts short and ends two periods long reads 100 % long")
+    errors = [-40.0] * 15 + [100.0] * 55
+    write_raw(tmp_path / "wake.raw", synthetic(delay_errors=errors))
+    figures = wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+    assert figures["lock_error_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_wake_waits_for_the_limit(tmp_path):
+    print("LOCK at 2 us, but the delay is 0.4 % long until cycle 30")
+    errors = [0.4] * 30 + [0.1] * 40
+    write_raw(tmp_path / "wake.raw", synthetic(delay_errors=errors))
+    figures = wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+    assert figures["lock_rise_us"] == pytest.approx(1.8, abs=0.001)
+    expected = (PERIOD / 4 + 30 * PERIOD + 2 * TAP + PERIOD * 1.001 - 200e-9) * 1e6
+    assert figures["wake_us"] == pytest.approx(expected, abs=0.002)
+
+
 def test_pwm_before_start(tmp_path):
     write_raw(tmp_path / "wake.raw", synthetic(pwm_glitch=0.7))
     figures = wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
@@ -132,7 +175,9 @@ def test_pwm_before_start(tmp_path):
 
 
 def test_missing_pulse_fails(tmp_path):
-    write_raw(tmp_path / "wake.raw", synthetic(frames=8))
+    signals = synthetic()
+    signals["v(pwm)"] = synthetic(frames=FRAME_CODES[:-1])["v(pwm)"]
+    write_raw(tmp_path / "wake.raw", signals)
     with pytest.raises(wake_measure.MeasureError):
         wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
 

@@ -1,0 +1,104 @@
+* bugtick taps bench
+
+.param period=81.38n
+.param coarse_code=40 fine_code=32
+.param switch={0.23*period}
+.options num_threads=1
+.tran 20p {period/4 + 20*period}
+
+.include $ROOT/spice/bugtick_unit.spice
+.include $ROOT/spice/bugtick_array.spice
+
+* supply through the header, powered up
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.5
+vpd pd 0 0
+xheader pd lock_logic pwm_clamp lock_pin e0 e1 e2 e3 e4 e5 e6 e7 e8 vdd vdda 0 bugtick_header
+vlock lock_logic 0 0
+
+* counter clock through a driver impedance; cycle n starts at period/4 + n*period
+vclk clk_src 0 pulse(0 {vdd} {period/4} 200p 200p {period/2-200p} {period})
+rclk clk_src clk 200
+vstat stat 0 0
+vref ref 0 0
+
+* fixed code from logic-level sources through the code drivers
+.func bit(x, n) {floor(x/pow(2, n)) - 2*floor(x/pow(2, n+1))}
+vc0 c0 0 {vdd*bit(coarse_code, 0)}
+vc1 c1 0 {vdd*bit(coarse_code, 1)}
+vc2 c2 0 {vdd*bit(coarse_code, 2)}
+vc3 c3 0 {vdd*bit(coarse_code, 3)}
+vc4 c4 0 {vdd*bit(coarse_code, 4)}
+vc5 c5 0 {vdd*bit(coarse_code, 5)}
+vc6 c6 0 {vdd*bit(coarse_code, 6)}
+vf0 f0 0 {vdd*bit(fine_code, 0)}
+vf1 f1 0 {vdd*bit(fine_code, 1)}
+vf2 f2 0 {vdd*bit(fine_code, 2)}
+vf3 f3 0 {vdd*bit(fine_code, 3)}
+vf4 f4 0 {vdd*bit(fine_code, 4)}
+vf5 f5 0 {vdd*bit(fine_code, 5)}
+vv1 v1 0 0
+vv2 v2 0 0
+vv3 v3 0 0
+vv4 v4 0 0
+vv5 v5 0 0
+vv6 v6 0 0
+vv7 v7 0 0
+vv8 v8 0 0
+vslow slow 0 0
+vclr clr 0 0
+xcodedrv c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 slow v1 v2 v3 v4 v5 v6 v7 v8 clr
++ lc0 lc1 lc2 lc3 lc4 lc5 lc6 lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lf0 lf1 lf2 lf3 lf4 lf5 lr lrb
++ lv1 lv2 lv3 lv4 lv5 lv6 lv7 lv8 lclr vdda 0 bugtick_codedrv
+
+xarray clk ref stat lc0 lc1 lc2 lc3 lc4 lc5 lc6 lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lf0 lf1 lf2 lf3 lf4 lf5
++ lv1 lv2 lv3 lv4 lv5 lv6 lv7 lv8 lr lrb
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 e0 e1 e2 e3 e4 e5 e6 e7 e8 vdda 0 bugtick_array
+xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 t0 t1 t2 t3 t4 t5 t6 muxout vdda 0 bugtick_mux
+* load of the mux output: the reset core of the flip-flop
+xsrff ph0 muxout 0 0 0 pwm vdda 0 bugtick_srff
+
+* thermometer code j held from cycle 2j+4 on, switched at 0.23 of the cycle as the sequencer
+* does; the mux latches it at ph4, and cycle 2j+5 is read with code j alone
+vt0 t0_src 0 pwl(0 0 {period/4 + 6*period + switch} 0 {period/4 + 6*period + switch + 150p} {vdd})
+rt0 t0_src t0 1k
+vt1 t1_src 0 pwl(0 0 {period/4 + 8*period + switch} 0 {period/4 + 8*period + switch + 150p} {vdd})
+rt1 t1_src t1 1k
+vt2 t2_src 0 pwl(0 0 {period/4 + 10*period + switch} 0 {period/4 + 10*period + switch + 150p} {vdd})
+rt2 t2_src t2 1k
+vt3 t3_src 0 pwl(0 0 {period/4 + 12*period + switch} 0 {period/4 + 12*period + switch + 150p} {vdd})
+rt3 t3_src t3 1k
+vt4 t4_src 0 pwl(0 0 {period/4 + 14*period + switch} 0 {period/4 + 14*period + switch + 150p} {vdd})
+rt4 t4_src t4 1k
+vt5 t5_src 0 pwl(0 0 {period/4 + 16*period + switch} 0 {period/4 + 16*period + switch + 150p} {vdd})
+rt5 t5_src t5 1k
+vt6 t6_src 0 pwl(0 0 {period/4 + 18*period + switch} 0 {period/4 + 18*period + switch + 150p} {vdd})
+rt6 t6_src t6 1k
+
+* mux output edge of code j in cycle 2j+5, and the tap buffers' last interval in cycle 5
+.meas tran mux0 when v(muxout)={vdd/2} rise=1 td={period/4 + 5*period}
+.meas tran mux1 when v(muxout)={vdd/2} rise=1 td={period/4 + 7*period}
+.meas tran mux2 when v(muxout)={vdd/2} rise=1 td={period/4 + 9*period}
+.meas tran mux3 when v(muxout)={vdd/2} rise=1 td={period/4 + 11*period}
+.meas tran mux4 when v(muxout)={vdd/2} rise=1 td={period/4 + 13*period}
+.meas tran mux5 when v(muxout)={vdd/2} rise=1 td={period/4 + 15*period}
+.meas tran mux6 when v(muxout)={vdd/2} rise=1 td={period/4 + 17*period}
+.meas tran mux7 when v(muxout)={vdd/2} rise=1 td={period/4 + 19*period}
+.meas tran ph7at when v(ph7)={vdd/2} rise=1 td={period/4 + 5*period}
+.meas tran ph8at when v(ph8)={vdd/2} rise=1 td={period/4 + 5*period}
+.meas tran interval1_pct param='(mux1 - mux0 - 2*period)/(period/8)*100'
+.meas tran interval2_pct param='(mux2 - mux1 - 2*period)/(period/8)*100'
+.meas tran interval3_pct param='(mux3 - mux2 - 2*period)/(period/8)*100'
+.meas tran interval4_pct param='(mux4 - mux3 - 2*period)/(period/8)*100'
+.meas tran interval5_pct param='(mux5 - mux4 - 2*period)/(period/8)*100'
+.meas tran interval6_pct param='(mux6 - mux5 - 2*period)/(period/8)*100'
+.meas tran interval7_pct param='(mux7 - mux6 - 2*period)/(period/8)*100'
+.meas tran interval8_pct param='(ph8at - ph7at)/(period/8)*100'
+
+.save v(muxout) v(ph7) v(ph8)
+
+.control
+set num_threads=1
+run
+.endc
+.end

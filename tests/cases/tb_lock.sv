@@ -1,0 +1,385 @@
+`timescale 1ns/1ps
+
+// Wake and lock testbench around a behavioural line
+module tb_lock;
+
+    // Line and clock, overridden by plusargs
+    real factor = 1.0;
+    int  slow = 0;
+    real duty = 0.5;
+    real offset = 0.0;
+    real drift = 0.0;
+    int  hold_cycles = 200;
+    int  wakes = 2;
+    real pd_phase = 0.3;
+    int  limit = 0;
+    int  trace = 0;
+    real sweep_to = 0.0;
+    real sweep_step = 0.01;
+    int  intercept = -1;
+    int  c0_fast = 41;
+    int  c0_slow = 100;
+    int  seed = 1;
+    int  need_split = 0;
+
+    // Coarse step of the whole line at tt (eight cells of 122 ps) and the fine unit of one
+    // cell (23 ps), as the range bench measured them at tt
+    localparam real LSB = 8 * 0.122;
+    localparam real UNIT = 0.023;
+
+    // Input stage, lead cell and U0 take about two taps. A decision is posted this long
+    // after its phase rises.
+    localparam real DECIDE = 1.0;
+
+    real period, high_time, lead;
+    int  c0, c0_line;
+    logic clk = 1'b0, pd;
+    logic start = 1'b0, match = 1'b0;
+    logic [2:0] code = 3'd0;
+    logic edge4_line = 1'b0, edge8_line = 1'b0;
+    wire  edge4 = edge4_line && !pd;
+    wire  edge8 = edge8_line && !pd;
+    wire [31:0] out;
+
+    bugtick_logic dut (
+        .in({clk, pd, slow[0], start, match, code, edge4, edge8}),
+        .out(out)
+    );
+
+    wire [6:0] coarse = out[31:25];
+    wire [5:0] fine = out[24:19];
+    wire [8:1] vern = out[18:11];
+    wire [6:0] therm = out[10:4];
+    wire       set_q = out[3];
+    wire       rst_q = out[2];
+    wire       clr = out[1];
+    wire       lock = out[0];
+    wire [8:0] f_code = {fine, 3'b000} + 9'($countones(vern));
+
+    int  failures = 0;
+    int  edges = 0;
+    int  launches = 0;
+    int  fill_end = 0;
+    int  rng = 1;
+    real drift_now = 0.0;
+    int  worst_cycles = 0;
+    real worst_error = 0.0;
+    real worst_reach = 100.0;
+    int  lock_edge = -1;
+    int  skipped = 0;
+    int  probes [$];
+    int  visited [$];
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= 20) $display("FAIL %0t: %s", $realtime, message);
+    endtask
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // Turn on vernier units in the spread order U1 U5 U3 U7 U2 U6 U4 U8
+    function automatic logic [8:1] spread(input int count);
+        logic [8:1] units;
+        units = {count > 7, count > 3, count > 5, count > 1, count > 6, count > 2, count > 4, count > 0};
+        return units;
+    endfunction
+
+    // Total delay of taps 0 to 8 for a code
+    function automatic real line_delay(input int coarse_code, input int f);
+        return factor * ((c0_line + coarse_code) * LSB + f * UNIT) * (1.0 + drift_now);
+    endfunction
+
+    function automatic real wrap(input real value, input real span);
+        return value - span * $floor(value / span);
+    endfunction
+
+    // U4 reads late while tap 0 is low at the midpoint of the line
+    function automatic logic u4_late(input real delay);
+        return wrap(delay / 2.0, period) > high_time;
+    endfunction
+
+    // U8 reads late while tap 8 trails tap 0 of the next period by less than T/2
+    function automatic logic u8_late(input real delay);
+        return wrap(delay - period, period) < period / 2.0;
+    endfunction
+
+    // Work out the probe list as the controller must
+    task automatic plan_probes();
+        int p = 1;
+        probes.delete();
+        probes.push_back(p);
+        while (p < 127) begin
+            p = ((p + c0) * 3) / 2 - c0;
+            if (p > 127) p = 127;
+            probes.push_back(p);
+        end
+    endtask
+
+    // Decide U4 and U8 for each edge launched into the line
+    always @(posedge clk) begin
+        real delay, sign, due4, due8;
+        logic late4, late8;
+
+        edges++;
+        if (!pd) begin
+            launches++;
+
+            // The code lines settle long before the edge reaches tap 0
+            #(lead / 2.0);
+            delay = line_delay(coarse, f_code);
+
+            // The chopper flips the sign of the offset every cycle
+            sign = (launches % 2) ? 1.0 : -1.0;
+            late4 = u4_late(delay + sign * offset);
+            late8 = u8_late(delay + sign * offset);
+            if (launches <= fill_end) begin
+                late4 = $random(rng) % 2;
+                late8 = $random(rng) % 2;
+            end
+
+            due4 = lead / 2.0 + delay / 2.0 + DECIDE;
+            due8 = lead / 2.0 + delay + DECIDE;
+            edge4_line <= #(due4) late4;
+            edge8_line <= #(due8) late8;
+        end
+    end
+
+    // Follow the codes and outputs at every edge
+    logic lock_seen = 1'b0;
+    int   coarse_seen = -1;
+    int   f_seen = -1;
+    int   split_locks = 0;
+    int   locks = 0;
+
+    always @(posedge clk) begin
+        #0.05;
+        if (!pd) begin
+            if (vern !== spread($countones(vern)))
+                fail($sformatf("vernier units %b out of the spread order", vern));
+            if (clr !== !lock)
+                fail($sformatf("CLR %b with LOCK %b", clr, lock));
+            if (set_q === 1'b1 && lock !== 1'b1)
+                fail("SET_Q high while LOCK is low");
+            if (!lock && coarse != coarse_seen) visited.push_back(coarse);
+            if (trace)
+                $display("edge %0d: coarse %0d F %0d EDGE4 %b EDGE8 %b LOCK %b D/T %.4f",
+                         edges, coarse, f_code, edge4, edge8, lock,
+                         line_delay(coarse, f_code) / period);
+            if (lock === 1'b1 && !lock_seen) begin
+                lock_edge = edges;
+                if (f_code == f_seen) split_locks++;
+            end
+        end
+        coarse_seen = coarse;
+        f_seen = f_code;
+        lock_seen = lock;
+    end
+
+    // Send legal frames at random, as the PWM logic would
+    int frame_wait = 0;
+
+    always @(posedge clk) begin
+        #0.2;
+        start = 1'b0;
+        match = 1'b0;
+        if (frame_wait == 0) begin
+            start = 1'b1;
+            code = $random(rng);
+            frame_wait = 1 + {$random(rng)} % 3;
+        end else begin
+            frame_wait--;
+            match = frame_wait == 0;
+        end
+    end
+
+    // Check that the controller climbs the fixed probe list
+    task automatic check_probes(input int number);
+        int expected [$];
+        string text = "";
+        logic reached = 1'b0;
+        foreach (probes[i]) begin
+            if (!reached) expected.push_back(probes[i]);
+            reached = reached || u4_late(line_delay(probes[i], 224));
+        end
+        foreach (visited[i]) begin
+            if (i < 16) text = {text, $sformatf(" %0d", visited[i])};
+        end
+        if (number == 1) $display("codes before LOCK:%s ...", text);
+        // An offset can turn a probe near the threshold either way
+        if (offset == 0.0) begin
+            int wrong = -1;
+            foreach (expected[i])
+                if (wrong < 0 && (i >= visited.size() || visited[i] != expected[i])) wrong = i;
+            if (wrong >= 0)
+                fail($sformatf("wake %0d: coarse code %0d of the search is %0d, not probe %0d",
+                               number, wrong, (wrong < visited.size()) ? visited[wrong] : -1,
+                               expected[wrong]));
+        end
+    endtask
+
+    // Run one wake and follow the line after LOCK
+    task automatic wake(input int number);
+        real error, reach_down, reach_up, rate, needed;
+        int pd_edge, cycles, f_last, coarse_locked, saturated;
+
+        @(posedge clk);
+        #(pd_phase * period);
+        drift_now = 0.0;
+        visited.delete();
+        visited.push_back(coarse);
+        lock_edge = -1;
+        pd = 1'b0;
+        pd_edge = edges;
+        fill_end = launches + 8;
+
+        // Wait for LOCK
+        for (int cycle = 0; cycle < 200 && lock_edge < 0; cycle++) @(posedge clk);
+        #0.1;
+        if (lock_edge < 0) begin
+            fail($sformatf("wake %0d: no LOCK within 200 cycles, coarse %0d F %0d", number,
+                           coarse, f_code));
+        end else begin
+            cycles = lock_edge - pd_edge;
+            locks++;
+            error = (line_delay(coarse, f_code) - period) / period * 100.0;
+            reach_down = factor * f_code * UNIT / period * 100.0;
+            reach_up = factor * (511 - f_code) * UNIT / period * 100.0;
+            $display("wake %0d: LOCK at cycle %0d, coarse %0d F %0d, error %.3f %%, tracking -%.2f %% +%.2f %% of T",
+                     number, cycles, coarse, f_code, error, reach_down, reach_up);
+            check_probes(number);
+            if (magnitude(error) > 0.25)
+                fail($sformatf("wake %0d: LOCK with the line %.3f %% of T off", number, error));
+            if (cycles > worst_cycles) worst_cycles = cycles;
+            if (cycles > limit)
+                fail($sformatf("wake %0d: LOCK at cycle %0d, later than %0d", number, cycles, limit));
+            if (reach_down < worst_reach) worst_reach = reach_down;
+            if (reach_up < worst_reach) worst_reach = reach_up;
+
+            // Drift the line at a fraction of the tracking speed (one unit in four cycles),
+            // and check the error in every cycle while some F can still reach the target
+            f_last = f_code;
+            coarse_locked = coarse;
+            saturated = 0;
+            rate = drift * factor * UNIT / (4.0 * period);
+            for (int cycle = 0; cycle < hold_cycles; cycle++) begin
+                drift_now = rate * cycle;
+                error = (line_delay(coarse, f_code) - period) / period * 100.0;
+                needed = (period - line_delay(coarse, 0)) / (factor * UNIT * (1.0 + drift_now));
+                if (needed >= 0.0 && needed <= 511.0) begin
+                    if (magnitude(error) > magnitude(worst_error)) worst_error = error;
+                    if (magnitude(error) > 0.25)
+                        fail($sformatf("wake %0d: error %.3f %% of T %0d cycles after LOCK, coarse %0d F %0d",
+                                       number, error, cycle, coarse, f_code));
+                end else if (needed < -8.0 || needed > 519.0) begin
+                    if (f_code != ((needed < 0.0) ? 0 : 511))
+                        fail($sformatf("wake %0d: F %0d, not held at its end", number, f_code));
+                    else if (saturated++ == 0)
+                        $display("wake %0d: F held at %0d from %0d cycles after LOCK, drift %.2f %%",
+                                 number, f_code, cycle, drift_now * 100.0);
+                end
+                if (lock !== 1'b1) fail($sformatf("wake %0d: LOCK fell without PD", number));
+                if (coarse != coarse_locked)
+                    fail($sformatf("wake %0d: coarse code moved to %0d after LOCK", number, coarse));
+                if (f_code > f_last + 1 || f_code + 1 < f_last)
+                    fail($sformatf("wake %0d: F jumped from %0d to %0d", number, f_last, f_code));
+                f_last = f_code;
+                @(posedge clk);
+                #0.1;
+            end
+            if (drift != 0.0 && saturated == 0)
+                fail($sformatf("wake %0d: F never reached its end, F %0d", number, f_code));
+        end
+
+        // Power down again
+        #(period / 3.0);
+        pd = 1'b1;
+        #0.001;
+        if (lock !== 1'b0) fail("LOCK did not fall at once with PD");
+        repeat (4) @(posedge clk);
+    endtask
+
+    initial begin
+        void'($value$plusargs("factor=%f", factor));
+        void'($value$plusargs("slow=%d", slow));
+        void'($value$plusargs("duty=%f", duty));
+        void'($value$plusargs("offset=%f", offset));
+        void'($value$plusargs("drift=%f", drift));
+        void'($value$plusargs("hold=%d", hold_cycles));
+        void'($value$plusargs("wakes=%d", wakes));
+        void'($value$plusargs("pd_phase=%f", pd_phase));
+        void'($value$plusargs("sweep_to=%f", sweep_to));
+        void'($value$plusargs("sweep_step=%f", sweep_step));
+        void'($value$plusargs("intercept=%d", intercept));
+        void'($value$plusargs("trace=%d", trace));
+        void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("need_split=%d", need_split));
+        period = slow ? 162.760 : 81.380;
+        high_time = duty * period;
+        lead = period / 4.0;
+        c0 = slow ? c0_slow : c0_fast;
+        c0_line = (intercept < 0) ? c0 : intercept;
+        limit = slow ? 90 : 96;
+        void'($value$plusargs("limit=%d", limit));
+        rng = seed;
+        $timeformat(-9, 2, " ns", 0);
+        plan_probes();
+        begin
+            string text;
+            text = "";
+            foreach (probes[i]) text = {text, $sformatf(" %0d", probes[i])};
+            $display("line: k %.3f%s, %s rate, duty %.2f, offset +-%.1f ps, intercept %0d, drift %.2f of the tracking speed",
+                     factor, (sweep_to > factor) ? $sformatf(" to %.3f", sweep_to) : "",
+                     slow ? "slow" : "fast", duty, offset * 1000.0, c0_line, drift);
+            $display("probes:%s", text);
+        end
+
+        // Raise PD from unknown, as the co-simulation does at its start
+        #0.5 pd = 1'b1;
+        fork
+            forever begin
+                clk = 1'b1;
+                #(high_time);
+                clk = 1'b0;
+                #(period - high_time);
+            end
+        join_none
+
+        repeat (4) @(posedge clk);
+        if (sweep_to > factor) begin
+            int number;
+            number = 0;
+            for (real k = factor; k <= sweep_to + 1e-9; k += sweep_step) begin
+                real target;
+                factor = k;
+                number++;
+
+                // Skip a line that no code can lock
+                target = (period / factor - 256 * UNIT) / LSB - c0_line;
+                if (target < 0.5 || target > 126.5) begin
+                    skipped++;
+                end else begin
+                    wake(number);
+                    pd_phase = wrap(pd_phase + 0.37, 1.0);
+                end
+            end
+        end else begin
+            for (int number = 1; number <= wakes; number++) begin
+                wake(number);
+                pd_phase = wrap(pd_phase + 0.45, 1.0);
+            end
+        end
+
+        if (skipped > 0) $display("sweep: %0d values of k out of the code range, skipped", skipped);
+        $display("locks: %0d, %0d of them on a split pair", locks, split_locks);
+        if (need_split && split_locks == 0) fail("no LOCK came from a split pair");
+        $display("lock_cycles = %0d", worst_cycles);
+        $display("lock_error_pct = %.4f", worst_error);
+        $display("tracking_pct = %.3f", worst_reach);
+        $display("failures = %0d", failures);
+        $display("RESULT %s", failures == 0 ? "PASS" : "FAIL");
+        $finish;
+    end
+
+endmodule
