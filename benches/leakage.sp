@@ -1,8 +1,8 @@
 * bugtick leakage bench
 
 .param period=81.38n
-.options num_threads=1
-.tran 1n 3u
+.options num_threads=1 klu
+.tran 1n 3u 0 10n
 
 .include $ROOT/spice/bugtick_unit.spice
 .include $ROOT/spice/bugtick_array.spice
@@ -39,13 +39,12 @@ clock lock 0 20f
 .ic v(xdut.vdda)=0
 
 .save i(vvdd) v(xdut.vdda) v(pwm) v(lock)
-.meas tran pd_current_ua avg par('-i(vvdd)*1e6') from=2u to=3u
-.meas tran vdda_pd_mv max par('v(xdut.vdda)*1e3') from=2u to=3u
-.meas tran pwm_pd_mv max par('v(pwm)*1e3') from=2u to=3u
-.meas tran lock_pd_mv max par('v(lock)*1e3') from=2u to=3u
-
-.control
-set num_threads=1
-run
-.endc
+.meas tran vdd_current avg i(vvdd) from=2u to=3u
+.meas tran vdda_max max v(xdut.vdda) from=2u to=3u
+.meas tran pwm_max max v(pwm) from=2u to=3u
+.meas tran lock_max max v(lock) from=2u to=3u
+.meas tran pd_current_ua param='-vdd_current*1e6'
+.meas tran vdda_pd_mv param='vdda_max*1e3'
+.meas tran pwm_pd_mv param='pwm_max*1e3'
+.meas tran lock_pd_mv param='lock_max*1e3'
 .end

@@ -1,10 +1,10 @@
 * bugtick taps bench
 
 .param period=81.38n
-.param coarse_code=40 fine_code=32
+.param coarse_code=42 fine_code=32
 .param switch={0.23*period}
-.options num_threads=1
-.tran 20p {period/4 + 20*period}
+.options num_threads=1 klu
+.tran 20p {period/4 + 20*period} 0 250p
 
 .include $ROOT/spice/bugtick_unit.spice
 .include $ROOT/spice/bugtick_array.spice
