@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := rtl/bugtick_wake.sv rtl/bugtick_ctrl.sv rtl/bugtick_seq.sv rtl/bugtick_logic.sv
 
-.PHONY: all netlists sheets logic deps test wake clean
+.PHONY: all netlists sheets logic deps test wake flow clean
 
 all: netlists logic
 
@@ -39,6 +39,11 @@ deps:
 # Run the wake bench at typical
 wake: all deps
 	signoff sim signoff/bugtick.toml wake --corner tt
+
+# Take the controller through the OpenROAD flow
+flow:
+	mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(abspath $(BUILD)/flow) python3 flow/run_flow.py
 
 test: all deps
 	python3 -m pytest -q tests

@@ -75,30 +75,44 @@ rt5 t5_src t5 1k
 vt6 t6_src 0 pwl(0 0 {period/4 + 18*period + switch} 0 {period/4 + 18*period + switch + 150p} {vdd})
 rt6 t6_src t6 1k
 
-* mux output edge of code j in cycle 2j+5, and the tap buffers' last interval in cycle 5
-.meas tran mux0 when v(muxout)={vdd/2} rise=1 td={period/4 + 5*period}
-.meas tran mux1 when v(muxout)={vdd/2} rise=1 td={period/4 + 7*period}
-.meas tran mux2 when v(muxout)={vdd/2} rise=1 td={period/4 + 9*period}
-.meas tran mux3 when v(muxout)={vdd/2} rise=1 td={period/4 + 11*period}
-.meas tran mux4 when v(muxout)={vdd/2} rise=1 td={period/4 + 13*period}
-.meas tran mux5 when v(muxout)={vdd/2} rise=1 td={period/4 + 15*period}
-.meas tran mux6 when v(muxout)={vdd/2} rise=1 td={period/4 + 17*period}
-.meas tran mux7 when v(muxout)={vdd/2} rise=1 td={period/4 + 19*period}
-.meas tran ph7at when v(ph7)={vdd/2} rise=1 td={period/4 + 5*period}
-.meas tran ph8at when v(ph8)={vdd/2} rise=1 td={period/4 + 5*period}
-.meas tran interval1_pct param='(mux1 - mux0 - 2*period)/(period/8)*100'
-.meas tran interval2_pct param='(mux2 - mux1 - 2*period)/(period/8)*100'
-.meas tran interval3_pct param='(mux3 - mux2 - 2*period)/(period/8)*100'
-.meas tran interval4_pct param='(mux4 - mux3 - 2*period)/(period/8)*100'
-.meas tran interval5_pct param='(mux5 - mux4 - 2*period)/(period/8)*100'
-.meas tran interval6_pct param='(mux6 - mux5 - 2*period)/(period/8)*100'
-.meas tran interval7_pct param='(mux7 - mux6 - 2*period)/(period/8)*100'
-.meas tran interval8_pct param='(ph8at - ph7at)/(period/8)*100'
-
+* Time the mux output edge of code j launched by the CLK edge of cycle 2j+5, and the tap
+* buffers' last interval in cycle 5. Each search starts a tap after the edge, after any
+* phase launched a cycle earlier.
+.csparam period={period}
+.csparam half={vdd/2}
 .save v(muxout) v(ph7) v(ph8)
 
 .control
 set num_threads=1
 run
+let start = period/4 + period/8
+let j = 0
+let edges = vector(8)
+while j < 8
+  let from = start + (2*j + 5)*period
+  meas tran edge when v(muxout)=$&half rise=1 td=$&from
+  let edges[j] = edge
+  let j = j + 1
+end
+let from = start + 5*period
+meas tran ph7at when v(ph7)=$&half rise=1 td=$&from
+meas tran ph8at when v(ph8)=$&half rise=1 td=$&from
+let tap = period/8
+let interval1_pct = (edges[1] - edges[0] - 2*period)/tap*100
+let interval2_pct = (edges[2] - edges[1] - 2*period)/tap*100
+let interval3_pct = (edges[3] - edges[2] - 2*period)/tap*100
+let interval4_pct = (edges[4] - edges[3] - 2*period)/tap*100
+let interval5_pct = (edges[5] - edges[4] - 2*period)/tap*100
+let interval6_pct = (edges[6] - edges[5] - 2*period)/tap*100
+let interval7_pct = (edges[7] - edges[6] - 2*period)/tap*100
+let interval8_pct = (ph8at - ph7at)/tap*100
+echo interval1_pct = $&interval1_pct
+echo interval2_pct = $&interval2_pct
+echo interval3_pct = $&interval3_pct
+echo interval4_pct = $&interval4_pct
+echo interval5_pct = $&interval5_pct
+echo interval6_pct = $&interval6_pct
+echo interval7_pct = $&interval7_pct
+echo interval8_pct = $&interval8_pct
 .endc
 .end

@@ -3,9 +3,10 @@ AD = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29
       'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
       'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
 import os, json
-P = dict(inv_wp=0.54, inv_lp=0.5, inv_wn=0.42, inv_ln=0.78,
+P = dict(inv_wp=0.64, inv_lp=0.5, inv_wn=0.42, inv_ln=0.66,
          tg_w=0.42, tg_l=0.15, tg_nf=[2, 2, 2, 2, 2, 2, 4], range_tg_nf=4,
-         cap_w=0.5, cap_l=0.9, range_w=1.0, range_nf=36, fine_w=0.42, fine_l=0.3)
+         cap_w=0.5, cap_l=0.9, range_w=1.0, range_nf=36, fine_w=0.42, fine_l=0.3,
+         cross_w=0.42, cross_l=1)
 P.update(json.loads(os.environ.get('DP', '{}')))
 out = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 lab = [0]
@@ -35,6 +36,15 @@ for i,(s,node,inp) in enumerate(sides):
     first = i == 0
     dev('pfet', f'MP{i+1}', 0, y, P['inv_wp'], P['inv_lp'], 1, node, inp, 'VDDA', 'VDDA', notes['MP'] if first else 'as MP1')
     dev('nfet', f'MN{i+1}', 0, y+100, P['inv_wn'], P['inv_ln'], 1, node, inp, 'VSS', 'VSS', notes['MN'] if first else 'as MN1')
+
+# weak cross-coupling between the halves
+if P['cross_l']:
+    note = ('weak cross-coupled pair: pulls P and N through their crossing together, so a skew '
+            'between the halves dies out along the line instead of alternating from tap to tap')
+    dev('pfet', 'MP3', 0, 700, P['cross_w'], P['cross_l'], 1, 'OUTN', 'OUTP', 'VDDA', 'VDDA', note)
+    dev('nfet', 'MN3', 0, 800, P['cross_w'], P['cross_l'], 1, 'OUTN', 'OUTP', 'VSS', 'VSS', 'as MP3')
+    dev('pfet', 'MP4', 0, 1000, P['cross_w'], P['cross_l'], 1, 'OUTP', 'OUTN', 'VDDA', 'VDDA', 'as MP3')
+    dev('nfet', 'MN4', 0, 1100, P['cross_w'], P['cross_l'], 1, 'OUTP', 'OUTN', 'VSS', 'VSS', 'as MP3')
 
 for i,(s,node,inp) in enumerate(sides):
     first = i == 0

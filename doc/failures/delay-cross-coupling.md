@@ -7,4 +7,6 @@ With weak cross-coupled inverters (W 0.42, L 2) between OUTP and OUTN, the range
 The cross-coupled pair loads each node with its gate (about 14 fF) and fights each transition until the outputs cross, which adds about 0.9 ns of fixed delay at tt and about 20 % to the supply power. A weaker pair needs a longer channel and loads the node more, and a shorter one fights harder.
 
 ## Fix
-The cross-coupling was removed. The two inverters run as separate halves, and the tap's differential crossing is what is timed. Without it, and with the inverter then weakened by about 10 % to save power, the cell gives 8.9 % and 10.0 % at ss_cold.
+The cross-coupling was first removed. The two inverters run as separate halves, and the tap's differential crossing is what is timed. Without it, and with the inverter then weakened by about 10 % to save power, the cell gives 8.9 % and 10.0 % at ss_cold.
+
+Removing it broke the phase intervals (see the note on P and N skew), so a pair of W 0.42 um and L 1 um is back, with stronger main inverters to win back the delay. The range bench holds at every corner with it.
