@@ -4,7 +4,7 @@
 .param coarse_code=42 fine_code=32
 .param switch={0.23*period}
 .options num_threads=1 klu
-.tran 20p {period/4 + 20*period} 0 250p
+.tran 20p {period/4 + 21*period} 0 250p
 
 .include $ROOT/spice/bugtick_unit.spice
 .include $ROOT/spice/bugtick_array.spice
@@ -77,7 +77,7 @@ rt6 t6_src t6 1k
 
 * Time the mux output edge of code j launched by the CLK edge of cycle 2j+5, and the tap
 * buffers' last interval in cycle 5. Each search starts a tap after the edge, after any
-* phase launched a cycle earlier.
+* phase launched a cycle earlier, and ph8 is the first edge after ph7.
 .csparam period={period}
 .csparam half={vdd/2}
 .save v(muxout) v(ph7) v(ph8)
@@ -96,7 +96,7 @@ while j < 8
 end
 let from = start + 5*period
 meas tran ph7at when v(ph7)=$&half rise=1 td=$&from
-meas tran ph8at when v(ph8)=$&half rise=1 td=$&from
+meas tran ph8at when v(ph8)=$&half rise=1 td=$&ph7at
 let tap = period/8
 let interval1_pct = (edges[1] - edges[0] - 2*period)/tap*100
 let interval2_pct = (edges[2] - edges[1] - 2*period)/tap*100

@@ -4,7 +4,7 @@
 .param period={slow_rate > 0.5 ? 162.76n : 81.38n}
 .param tpd=200n
 .param first_frame={ceil(tpd/period) + (slow_rate > 0.5 ? 106 : 112)}
-.options num_threads=1 interp klu
+.options num_threads=1 klu
 .tran 50p {period/4 + (first_frame + 2*12 + 3)*period} 0 250p
 
 .include $ROOT/spice/bugtick_unit.spice
