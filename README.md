@@ -34,7 +34,7 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 9.40 ns, 0.13 ns | ff -40 C 1.95 V | routed netlist | met |
 | flow_route, flow_antenna | 0 | 0, 0 | | routed netlist | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
-| wake, lock, function, power_analog | see the specification | see Whole circuit below | | schematic | pending |
+| wake, lock, function, power_analog | see the specification | see Whole circuit below | tt, fast rate, outside CI | schematic | pending |
 | tap_interval_1 to 8 | sigma at most 1.5 % of a tap | 1.91 % to 2.78 % | tt, 30 samples | schematic | not met |
 | model_wake, logic_bench | see the specification | | | | pending |
 
@@ -42,7 +42,18 @@ The power-down current of the whole IP is the leakage row plus the wake reset bl
 
 ### Whole circuit
 
-The whole circuit (about 2,250 MOSFETs with the controller and sequencer in d_cosim) is built and runs in ngspice from the wake bench, `benches/wake.sp`. Its first run at tt, fast rate, was made before the delay cell's cross-coupling was restored (`signoff sim` with the wake bench, on the cells of that time). In it VDDA came up behind the header, the line ran from the first CLK edge, and the controller climbed the probe list 1, 22, 53 on EDGE4, bisected to code 43, and went on into the window search on EDGE8. Its raw file had a wrong time axis, so no figure of that run is used (`doc/failures/wake-raw-time-axis.md`), and the run on the present cells had not finished when this was written. The wake rows therefore stand in `signoff/pending`, and the bench is not declared in CI.
+The whole circuit (about 2,250 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. It was run once on the present cells at tt, fast rate (`signoff sim` with the wake bench at tt, schematic), outside CI:
+
+| Figure | Limit | Value |
+|---|---|---|
+| wake_us (PD falling to LOCK, every later cycle within 0.25 %) | at most 10 us, stretch 6 us | 6.33 us (77.8 cycles) |
+| lock_error_pct (worst cycle from LOCK to the end) | within 0.25 % | -0.13 % |
+| step_error_max_pct (eight codes, the wrap 7 to 0, the pairs 4 to 0 and 0 to 7, back to back) | at most 5 % of a tap | 0.86 % |
+| power_uw (locked, during the frames) | at most 200 uW | 273 uW |
+| pwm_max_before_start_v | within 0.2 V | 0.026 V |
+| slopes of tap 0 and tap 8 at their crossings | equal | 0.251 and 0.248 V/ns |
+
+So the line wakes, locks and produces the eight fine steps at tt, but its power is over the limit, because the delay cells' nodes carry about 240 fF each. The slow-rate run and the other corners have not been run yet, and the bench is not declared in CI, because its ten runs would take about 11 CPU hours (see CI time). The wake rows stand in `signoff/pending` until then. An earlier run, before the delay cell's cross-coupling was restored, wrote a raw file with a wrong time axis and gave no figure (`doc/failures/wake-raw-time-axis.md`).
 
 The taps bench on the present cells (`signoff sim` with the taps bench at tt, one run without mismatch) timed the eight phase intervals through the multiplexer at 96.1 % to 98.5 % of T/8 at coarse code 42 with F at mid-scale, where the unlocked line is about 3 % short of T. The intervals agree to within about 2.5 % of a tap before mismatch.
 
@@ -67,7 +78,7 @@ The taps bench on the present cells (`signoff sim` with the taps bench at tt, on
 
 The cells differ from the plan in a few places, each with a note under `doc/failures/`:
 
-- The delay cell's nodes carry about 240 fF at lock, not 120 fF, because the tap wire, the detector inputs and the fine bank's off state alone come to about 110 fF. The line therefore draws about 25 uW a cell at tt, and the analog power is expected to exceed the 200 uW limit (power_analog stays pending).
+- The delay cell's nodes carry about 240 fF at lock, not 120 fF, because the tap wire, the detector inputs and the fine bank's off state alone come to about 110 fF. The line therefore draws about 25 uW a cell at tt, and the whole circuit drew 273 uW in its wake run at tt, over the 200 uW limit (power_analog stays pending).
 - The fine units keep about 0.74 of their step when off, and R (a coarse step in fine units) is about 5.5, not 8. The fine bank therefore spans about 11 coarse steps.
 - The controller runs its coarse searches with F at 224, 32 units below mid-scale, so the fine search ends near the middle of its range.
 - The controller's intercepts are 41 codes at the fast rate and 100 at the slow rate, from the range bench at tt.
