@@ -39,6 +39,7 @@ C {lab_pin.sym} 380 200 0 0 {name=l10 lab=pdb}
 C {lab_pin.sym} 420 230 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPG2 L=0.15 W=1.68 nf=1 model=pfet_01v8 spiceprefix=X}
+T {twice the nfet} 540 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 620 230 0 0 {name=l13 lab=pdx}
 C {lab_pin.sym} 580 200 0 0 {name=l14 lab=pdb}
 C {lab_pin.sym} 620 170 0 0 {name=l15 lab=VDD}
@@ -50,6 +51,7 @@ C {lab_pin.sym} 780 200 0 0 {name=l18 lab=pdx}
 C {lab_pin.sym} 820 170 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l20 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MNS1 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {start-up sense, minimum, switches once a wake} 940 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1020 170 0 0 {name=l21 lab=gs}
 C {lab_pin.sym} 980 200 0 0 {name=l22 lab=pdb}
 C {lab_pin.sym} 1020 230 0 0 {name=l23 lab=ns1}
@@ -67,6 +69,7 @@ C {lab_pin.sym} 1380 200 0 0 {name=l30 lab=pdb}
 C {lab_pin.sym} 1420 170 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 1420 200 0 0 {name=l32 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPS2 L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+T {as MPS1} -60 545 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 530 0 0 {name=l33 lab=gs}
 C {lab_pin.sym} -20 500 0 0 {name=l34 lab=VDDA}
 C {lab_pin.sym} 20 470 0 0 {name=l35 lab=VDD}
@@ -78,26 +81,31 @@ C {lab_pin.sym} 180 500 0 0 {name=l38 lab=gs}
 C {lab_pin.sym} 220 470 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 220 500 0 0 {name=l40 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 500 0 0 {name=MPH1 L=0.15 W=10.0 nf=1 model=pfet_01v8_hvt spiceprefix=X}
+T {as MPH0, six legs in all} 340 545 0 0 0.12 0.12 {}
 C {lab_pin.sym} 420 530 0 0 {name=l41 lab=VDDA}
 C {lab_pin.sym} 380 500 0 0 {name=l42 lab=gs}
 C {lab_pin.sym} 420 470 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 420 500 0 0 {name=l44 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 500 0 0 {name=MPH2 L=0.15 W=10.0 nf=1 model=pfet_01v8_hvt spiceprefix=X}
+T {as MPH0, six legs in all} 540 545 0 0 0.12 0.12 {}
 C {lab_pin.sym} 620 530 0 0 {name=l45 lab=VDDA}
 C {lab_pin.sym} 580 500 0 0 {name=l46 lab=gs}
 C {lab_pin.sym} 620 470 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 620 500 0 0 {name=l48 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 500 0 0 {name=MPH3 L=0.15 W=10.0 nf=1 model=pfet_01v8_hvt spiceprefix=X}
+T {as MPH0, six legs in all} 740 545 0 0 0.12 0.12 {}
 C {lab_pin.sym} 820 530 0 0 {name=l49 lab=VDDA}
 C {lab_pin.sym} 780 500 0 0 {name=l50 lab=gs}
 C {lab_pin.sym} 820 470 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 820 500 0 0 {name=l52 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 500 0 0 {name=MPH4 L=0.15 W=10.0 nf=1 model=pfet_01v8_hvt spiceprefix=X}
+T {as MPH0, six legs in all} 940 545 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1020 530 0 0 {name=l53 lab=VDDA}
 C {lab_pin.sym} 980 500 0 0 {name=l54 lab=gs}
 C {lab_pin.sym} 1020 470 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 1020 500 0 0 {name=l56 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 500 0 0 {name=MPH5 L=0.15 W=10.0 nf=1 model=pfet_01v8_hvt spiceprefix=X}
+T {as MPH0, six legs in all} 1140 545 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1220 530 0 0 {name=l57 lab=VDDA}
 C {lab_pin.sym} 1180 500 0 0 {name=l58 lab=gs}
 C {lab_pin.sym} 1220 470 0 0 {name=l59 lab=VDD}
@@ -109,16 +117,19 @@ C {lab_pin.sym} 1380 500 0 0 {name=l62 lab=VDDA}
 C {lab_pin.sym} 1420 530 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1420 500 0 0 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNC1 L=20.0 W=20.0 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNC0} -60 845 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 770 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l66 lab=VDDA}
 C {lab_pin.sym} 20 830 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MNC2 L=20.0 W=20.0 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNC0} 140 845 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 770 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 180 800 0 0 {name=l70 lab=VDDA}
 C {lab_pin.sym} 220 830 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 220 800 0 0 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNC3 L=20.0 W=20.0 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNC0} 340 845 0 0 0.12 0.12 {}
 C {lab_pin.sym} 420 770 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 380 800 0 0 {name=l74 lab=VDDA}
 C {lab_pin.sym} 420 830 0 0 {name=l75 lab=VSS}
@@ -130,46 +141,55 @@ C {lab_pin.sym} 580 800 0 0 {name=l78 lab=pdx}
 C {lab_pin.sym} 620 830 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 620 800 0 0 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MNK1 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNK0, clamp} 740 845 0 0 0.12 0.12 {}
 C {lab_pin.sym} 820 770 0 0 {name=l81 lab=E0}
 C {lab_pin.sym} 780 800 0 0 {name=l82 lab=pdx}
 C {lab_pin.sym} 820 830 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 800 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MNK2 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNK0, clamp} 940 845 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1020 770 0 0 {name=l85 lab=E1}
 C {lab_pin.sym} 980 800 0 0 {name=l86 lab=pdx}
 C {lab_pin.sym} 1020 830 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1020 800 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNK3 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNK0, clamp} 1140 845 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1220 770 0 0 {name=l89 lab=E2}
 C {lab_pin.sym} 1180 800 0 0 {name=l90 lab=pdx}
 C {lab_pin.sym} 1220 830 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l92 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MNK4 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNK0, clamp} 1340 845 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1420 770 0 0 {name=l93 lab=E3}
 C {lab_pin.sym} 1380 800 0 0 {name=l94 lab=pdx}
 C {lab_pin.sym} 1420 830 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1420 800 0 0 {name=l96 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNK5 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNK0, clamp} -60 1145 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 1070 0 0 {name=l97 lab=E4}
 C {lab_pin.sym} -20 1100 0 0 {name=l98 lab=pdx}
 C {lab_pin.sym} 20 1130 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 1100 0 0 {name=l100 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MNK6 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNK0, clamp} 140 1145 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 1070 0 0 {name=l101 lab=E5}
 C {lab_pin.sym} 180 1100 0 0 {name=l102 lab=pdx}
 C {lab_pin.sym} 220 1130 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 220 1100 0 0 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=MNK7 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNK0, clamp} 340 1145 0 0 0.12 0.12 {}
 C {lab_pin.sym} 420 1070 0 0 {name=l105 lab=E6}
 C {lab_pin.sym} 380 1100 0 0 {name=l106 lab=pdx}
 C {lab_pin.sym} 420 1130 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 420 1100 0 0 {name=l108 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MNK8 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNK0, clamp} 540 1145 0 0 0.12 0.12 {}
 C {lab_pin.sym} 620 1070 0 0 {name=l109 lab=E7}
 C {lab_pin.sym} 580 1100 0 0 {name=l110 lab=pdx}
 C {lab_pin.sym} 620 1130 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 620 1100 0 0 {name=l112 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MNK9 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {as MNK0, clamp} 740 1145 0 0 0.12 0.12 {}
 C {lab_pin.sym} 820 1070 0 0 {name=l113 lab=E8}
 C {lab_pin.sym} 780 1100 0 0 {name=l114 lab=pdx}
 C {lab_pin.sym} 820 1130 0 0 {name=l115 lab=VSS}
