@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := rtl/bugtick_wake.sv rtl/bugtick_ctrl.sv rtl/bugtick_seq.sv rtl/bugtick_logic.sv
 
-.PHONY: all netlists sheets logic deps test wake flow clean
+.PHONY: all netlists sheets logic deps test wake flow plots clean
 
 all: netlists logic
 
@@ -39,6 +39,12 @@ deps:
 # Run the wake bench at typical
 wake: all deps
 	signoff sim signoff/bugtick.toml wake --corner tt
+
+# Draw the datasheet's wake plot from the typical fast-rate run of `make wake`
+WAKE_RAW ?= $(BUILD)/signoff/bugtick.sim.wake/spec/wake/tt_slow_rate_0/wake.raw
+plots:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 doc/plots/wake_lock.py $(WAKE_RAW) doc/wake_lock_tt.png "Wake and lock at tt, 12.288 MHz (schematic)"
 
 # Take the controller through the OpenROAD flow
 flow:

@@ -4,7 +4,9 @@
 .param period={slow_rate > 0.5 ? 162.76n : 81.38n}
 .param tpd=200n
 .param first_frame={ceil(tpd/period) + (slow_rate > 0.5 ? 106 : 112)}
-.options num_threads=1 klu
+* KLU for the whole circuit. reltol 1.5e-3 runs about 1.25 times faster than the default, and
+* over the first 1.5 us at tt it moved the tap 0 and tap 8 crossings by at most 9 ps after start-up.
+.options num_threads=1 klu reltol=1.5e-3
 .tran 50p {period/4 + (first_frame + 2*12 + 3)*period} 0 250p
 
 .include $ROOT/spice/bugtick_unit.spice

@@ -17,7 +17,7 @@ PD -> wake reset (on VDD) -> reset of controller and sequencer
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI on 2026-12-22 unless the row names another run. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The wake rows come from the wake bench at all five corners and both rates (`signoff sim signoff/bugtick.toml wake`, 2026-12-23), which CI runs as well. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | track_down_fast, track_up_fast | at least 2 % of T | 4.74 %, 4.75 % | ff_cold | schematic | met |
 | track_down_slow, track_up_slow | at least 2 % of T | 2.33 %, 2.33 % | ff_cold | schematic | met |
 | edge_hold | 0 decisions | 0 | all five | schematic | met |
-| edge_offset | sigma at most 20 ps | about 84 ps, 5 of 30 samples gave no value | tt, 30 samples | schematic | not met |
+| edge_offset | sigma at most 20 ps | about 84 ps, 5 of 30 samples gave no value (a second comparator, tried and not kept, gave 118.5 ps) | tt, 30 samples | schematic | not met |
 | leakage | at most 0.5 uA | 0.037 uA | ff_hot | schematic | met |
 | pwm_quiet_powerup | within 0.2 V of ground | 0.033 V | ff_hot, worst of five | schematic | met |
 | power_logic | at most 200 uW | 83.6 uW | tt, stated activities | routed netlist | met |
@@ -34,7 +34,13 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 9.40 ns, 0.13 ns | ff -40 C 1.95 V | routed netlist | met |
 | flow_route, flow_antenna | 0 | 0, 0 | | routed netlist | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
-| wake, lock, function, power_analog | see the specification | see Whole circuit below | tt, fast rate, outside CI | schematic | pending |
+| wake_fast, wake_slow | at most 10 us, 20 us | 7.06 us, 14.49 us | ff_hot, worst of five | schematic | met |
+| wake_fast_stretch | at most 6 us (stretch) | 7.06 us, 4 of 5 corners above 6 us | ff_hot | schematic | stretch, not met |
+| lock_fast, lock_slow | within 0.25 % of T | -0.174 %, -0.150 % | ss_hot, worst of five | schematic | met |
+| function_typical | at most 5 % of a tap | 0.73 % | tt, fast rate | schematic | met |
+| function_corners | at most 5 % of a tap | 1.52 % | ss_cold, fast rate, worst of ten | schematic | met |
+| pwm_quiet_fast, pwm_quiet_slow | within 0.2 V of ground | 0.032 V, 0.032 V | ff_hot, worst of five | schematic | met |
+| power_analog | at most 200 uW | 272.9 uW | tt, fast rate | schematic | not met |
 | tap_interval_1 to 8 | sigma at most 1.5 % of a tap | 1.91 % to 2.78 % | tt, 30 samples | schematic | not met |
 | model_wake, logic_bench | see the specification | | | | pending |
 
@@ -42,18 +48,26 @@ The power-down current of the whole IP is the leakage row plus the wake reset bl
 
 ### Whole circuit
 
-The whole circuit (about 2,250 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. It was run once on the present cells at tt, fast rate (`signoff sim` with the wake bench at tt, schematic), outside CI:
+The whole circuit (about 2,250 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks, tracks, and then runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. The figures below are from the schematic, `signoff sim signoff/bugtick.toml wake` on 2026-12-23, and the same runs are part of CI.
 
-| Figure | Limit | Value |
-|---|---|---|
-| wake_us (PD falling to LOCK, every later cycle within 0.25 %) | at most 10 us, stretch 6 us | 6.33 us (77.8 cycles) |
-| lock_error_pct (worst cycle from LOCK to the end) | within 0.25 % | -0.13 % |
-| step_error_max_pct (eight codes, the wrap 7 to 0, the pairs 4 to 0 and 0 to 7, back to back) | at most 5 % of a tap | 0.86 % |
-| power_uw (locked, during the frames) | at most 200 uW | 273 uW |
-| pwm_max_before_start_v | within 0.2 V | 0.026 V |
-| slopes of tap 0 and tap 8 at their crossings | equal | 0.251 and 0.248 V/ns |
+| Corner | Rate | wake_us (cycles) | lock_error_pct | step_error_max_pct | power_uw | PWM before START | tap 0 / tap 8 slope (V/ns) |
+|---|---|---|---|---|---|---|---|
+| tt | fast | 6.33 (77.8) | -0.100 | 0.73 | 272.9 | 0.026 V | 0.251 / 0.247 |
+| ss_cold | fast | 5.84 (71.8) | -0.116 | 1.52 | 145.5 | 0.030 V | 0.268 / 0.274 |
+| ss_hot | fast | 6.09 (74.8) | -0.174 | 1.19 | 154.7 | 0.029 V | 0.278 / 0.275 |
+| ff_cold | fast | 6.82 (83.8) | -0.080 | 1.00 | 468.7 | 0.024 V | 0.304 / 0.299 |
+| ff_hot | fast | 7.06 (86.8) | -0.082 | 1.51 | 461.9 | 0.032 V | 0.287 / 0.291 |
+| tt | slow | 13.51 (83.0) | -0.073 | 0.61 | 264.0 | 0.026 V | 0.116 / 0.119 |
+| ss_cold | slow | 12.54 (77.0) | -0.044 | 0.69 | 144.7 | 0.030 V | 0.088 / 0.089 |
+| ss_hot | slow | 12.54 (77.0) | -0.150 | 0.61 | 149.8 | 0.029 V | 0.141 / 0.132 |
+| ff_cold | slow | 14.00 (86.0) | -0.055 | 0.62 | 455.4 | 0.024 V | 0.160 / 0.161 |
+| ff_hot | slow | 14.49 (89.0) | 0.091 | 1.02 | 449.5 | 0.032 V | 0.144 / 0.146 |
 
-So the line wakes, locks and produces the eight fine steps at tt, but its power is over the limit, because the delay cells' nodes carry about 240 fF each. The slow-rate run and the other corners have not been run yet, and the bench is not declared in CI, because its ten runs would take about 11 CPU hours (see CI time). The wake rows stand in `signoff/pending` until then. An earlier run, before the delay cell's cross-coupling was restored, wrote a raw file with a wrong time axis and gave no figure (`doc/failures/wake-raw-time-axis.md`).
+wake_us runs from PD falling to LOCK, and every later cycle is within 0.25 % of T. lock_error_pct is the worst cycle from LOCK to the end, step_error_max_pct the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 240 fF each. The 6 us stretch wake is missed at every corner but ss_cold.
+
+![Wake and lock at tt, fast rate](doc/wake_lock_tt.png)
+
+The plot shows the total delay error of each cycle and the coarse code from the tt, fast-rate run above (schematic). It is generated by `doc/plots/wake_lock.py` (`make plots`) from that run's raw file.
 
 The taps bench on the present cells (`signoff sim` with the taps bench at tt, one run without mismatch) timed the eight phase intervals through the multiplexer at 96.1 % to 98.5 % of T/8 at coarse code 42 with F at mid-scale, where the unlocked line is about 3 % short of T. The intervals agree to within about 2.5 % of a tap before mismatch.
 
@@ -93,15 +107,15 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 | Bench | What one run does | Runs in CI | CPU a run |
 |---|---|---|---|
 | range | one delay cell, both rates, five codes each | 5 | about 25 s |
-| edge | one unit's detector, skew search in both chop states | 35, and 5 more for the planted fault | about 30 s |
+| edge | one unit's detector, skew search in both chop states | 35, and 5 more for the planted chopper fault | about 30 s |
 | taps | array and multiplexer for 21 cycles | 30 | about 5 min |
 | powerup | header and flip-flop through power-up, twice | 5 | about 20 s |
 | leakage | whole circuit in power-down for 3 us | 1 | about 35 s |
-| logic | Icarus reset, lock and sequencer tests | 1 | about 10 s |
+| logic | Icarus reset, lock and sequencer tests | 1, and 1 more for the planted sequencer fault | about 10 s |
 | flow | controller through the OpenROAD flow | 1 | about 4 min |
-| wake (not in CI yet) | whole circuit, 142 cycles at the fast rate | 10 | about 45 min fast, twice that slow |
+| wake | whole circuit, 142 cycles at the fast rate and 135 at the slow rate | 10 | about 40 to 50 min fast, 50 to 60 min slow |
 
-The last CI run, on a clean clone of this tree, took 29.7 minutes of wall time and 176 CPU minutes. Most of it is the taps bench (30 samples of about 5 CPU minutes) and the edge bench. The wake bench is not declared yet: its ten runs (five corners at both rates) of roughly 45 to 90 CPU minutes each will add about 11 CPU hours, and its slow-rate runs alone take longer than the specification's aim of 30 minutes. The whole circuit's 2,250 MOSFETs at about 4 CPU minutes a simulated microsecond set that, not the number of runs.
+The wake bench sets the CI time. Its ten runs take about 500 CPU minutes between them, against about 170 for everything else, and one slow-rate run alone takes close to an hour, so CI takes well over an hour on 8 cores against the specification's aim of 30 minutes and the plan's estimate of about 55. The time goes into the whole circuit's 2,250 MOSFETs (the plan counted about 1,420, and the nine detectors with their choppers and dummy pairs alone hold about 1,050) at roughly 3 CPU minutes a simulated microsecond. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The wake CPU times above were taken with the ten runs sharing 8 cores with other work. The last CI run before the wake bench was declared took 23.5 minutes of wall time and 171 CPU minutes on a clean clone; the first with it is recorded below once it has run.
 
 ## Tools
 
