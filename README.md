@@ -102,7 +102,7 @@ The review of the plan and the test that covers each finding are in `doc/design_
 
 ## CI time
 
-CI builds the netlists and the logic, runs the tests, and runs `signoff run` with `-j` set to the number of cores. The CPU time of one run of each bench was measured on this machine's 8 cores while other work shared them.
+CI builds the netlists and the logic, runs the tests, and runs `signoff run` with `-j` set to the number of cores. The CPU time of one run of each bench was measured on this machine's 8 cores.
 
 | Bench | What one run does | Runs in CI | CPU a run |
 |---|---|---|---|
@@ -113,9 +113,9 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 | leakage | whole circuit in power-down for 3 us | 1 | about 35 s |
 | logic | Icarus reset, lock and sequencer tests | 1, and 1 more for the planted sequencer fault | about 10 s |
 | flow | controller through the OpenROAD flow | 1 | about 4 min |
-| wake | whole circuit, 142 cycles at the fast rate and 135 at the slow rate | 10 | about 40 to 50 min fast, 50 to 60 min slow |
+| wake | whole circuit, 142 cycles at the fast rate and 135 at the slow rate | 10 | 31 to 46 min fast, 51 to 76 min slow (ff slowest) |
 
-The wake bench sets the CI time. Its ten runs take about 500 CPU minutes between them, against about 170 for everything else, and one slow-rate run alone takes close to an hour, so CI takes well over an hour on 8 cores against the specification's aim of 30 minutes and the plan's estimate of about 55. The time goes into the whole circuit's 2,250 MOSFETs (the plan counted about 1,420, and the nine detectors with their choppers and dummy pairs alone hold about 1,050) at roughly 3 CPU minutes a simulated microsecond. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The wake CPU times above were taken with the ten runs sharing 8 cores with other work. The last CI run before the wake bench was declared took 23.5 minutes of wall time and 171 CPU minutes on a clean clone; the first with it is recorded below once it has run.
+The wake bench sets the CI time. Its ten runs took 486 CPU minutes between them in the last CI run, against about 190 for everything else, and the two ff slow-rate runs (76 and 68 minutes) start last and end it, so CI takes nearly two hours on 8 cores against the specification's aim of 30 minutes and the plan's estimate of about 55. The time goes into the whole circuit's 2,250 MOSFETs (the plan counted about 1,420, and the nine detectors with their choppers and dummy pairs alone hold about 1,050) at roughly 3 CPU minutes a simulated microsecond. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The last CI run, on a clean clone of the commit that declared the wake bench with an empty HOME, took 109.4 minutes of wall time and 679 CPU minutes. The CPU times in the table come from that run, except those of the small benches, which were taken earlier while other work shared the cores.
 
 ## Tools
 
