@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of bugtick was reviewed three times before design work, by reviewers who had no part in it and got only the specification and the plan. They worked concrete cases by hand calculation, with corner factors from the sky130_fd_sc_hd Liberty tables, and ran no circuit simulation. The second and third reviews also used a short characterization of one weak inverter and one MOS capacitor bit at the five corners, and a short script of the search sequences. Each finding is kept below with its failing case, the fix that the design carries, and the test or run that covers it. A covering test marked *to come* is not built yet and stands in ``signoff/pending``. No limit of the specification was eased.
+The plan of bugtick was reviewed three times before design work, by reviewers who had no part in it and got only the specification and the plan. They worked concrete cases by hand calculation, with corner factors from the sky130_fd_sc_hd Liberty tables, and ran no circuit simulation. The second and third reviews also used a short characterization of one weak inverter and one MOS capacitor bit at the five corners, and a short script of the search sequences. The first circuit, every block as first-cut transistors with the controller in co-simulation, was then read as a reviewer reads it and measured: a power breakdown by supply branch at tt, the kit's mismatch coefficients against the device sizes, the edge bench at two step limits, and the simulator's cost on the whole circuit (R22 to R30). The plan revised for those findings was reviewed once more by hand and with about 25 short runs of a stand-in chain of eleven pseudo-differential cells (R31 to R35), and two measurements that checked its fixes rejected a current-starved cell and a line without coupling (R33, R36). Each finding is kept below with its failing case, the fix that the design carries, and the test or run that covers it. A covering test marked *to come* is not built yet and stands in ``signoff/pending``. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,78 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - low
      - The budget was recounted, and the README records where the time goes.
      - CI wall time and bench CPU times in the README, present.
+   * - R22
+     - Tracking holds F on a split pair, so with the unchopped offset Vos and the chopped residual r the loop rests anywhere in the band abs(e + r) < abs(Vos). Three mismatch seeds of the first circuit at tt locked at -0.26 %, -0.75 % and +0.67 % of T, with U8's decisions alternating every cycle.
+     - high
+     - The lock budget counts the band. At the end of the fine search the controller finds where pairs turn both late and both early and sets F midway, so the lock at wake carries only the residual. The offset before chopping is budgeted at 35 ps sigma and the residual at 20 ps.
+     - Edge bench rows ``edge_offset`` and ``edge_offset_unchopped`` (30 samples), present. Centring in the controller and its Icarus case with the band and residual at 3 sigma, to come. Wake at tt with three mismatch seeds outside CI, recorded for the first circuit only.
+   * - R23
+     - The line drew 243 of the IP's 267 uW at tt. Each node carried about 244 fF and the cross-coupled pair added 21 % of short-circuit charge, so with the controller's 84 uW the IP drew 356 uW against 200.
+     - high
+     - The IP's power is one figure (the goal ``total_power_uw``), the fixed load is cut to about 80 fF by the folded array's short matching wire and a smaller fine-bank off state, and the controller's search registers are clock-gated after LOCK.
+     - Rows ``power_analog`` and ``power_logic`` and the goal ``total_power_uw``, present and unmet. Split-supply power breakdown by block, to come.
+   * - R24
+     - The delay inverters' thresholds spread 6.4 mV (nfet) and 10.4 mV (pfet), and the tap buffer's trip point 5.2 mV, which explains intervals of 1.9 % to 2.8 % of a tap.
+     - high
+     - Long channels at minimum width, a tap buffer that times the crossing of the P and N ramps, and a mismatch budget per block (delay cell 1.0, tap buffer 0.5, mux leg 0.3 % of a tap) from a short Monte Carlo run of each block.
+     - Taps bench rows ``tap_interval_*`` (30 samples), present and unmet. Per-block Monte Carlo runs as make targets, to come.
+   * - R25
+     - The comparator sampled 2 to 4 ns after the crossing, where its nfet N pair was off, so it compared the P ramps alone and the P-to-N skew entered the figure unchopped. The swap switches were barely on, and 5 of 30 samples whose brackets saturated printed no value.
+     - high
+     - Every tap is timed at the crossing of its P and N ramps. The comparator is clocked where both pairs conduct, the swap switches are fully on at the ramps' common mode, and a saturated sample is printed at its widened bracket.
+     - Edge bench, 30 samples, with every sample printed, to come with the revised detector.
+   * - R26
+     - U4's REF pair was connected swapped, so tap 0 carried 15.75 fF of detector load against 13.9 fF on tap 8, and the slopes at ss_hot, slow rate, differed by 6.8 %, which put -244 ps into the lock.
+     - medium
+     - Equal detector load on every tap node in both polarities, and sampling near the crossing.
+     - Wake bench prints the slopes of tap 0 and tap 8 at every corner and rate, present. Rows ``lock_fast`` and ``lock_slow``, present.
+   * - R27
+     - The wake deck's 250 ps step limit moved the two chop states' flip points by about 24 ps in the edge bench, a numerical dead band in every U8 decision.
+     - medium
+     - The wake deck keeps its settings, and the README states the decision resolution of the whole-circuit bench, measured by the edge bench under the wake deck's settings. A faster setting is kept only if it moves neither a crossing nor a flip point more than the present ones.
+     - Edge bench under the wake deck's settings, recorded in the README, to come.
+   * - R28
+     - Only the tap nodes carried wire estimates, the edge bench loaded each phase with 3 fF against about 7 fF for a mux leg, the taps bench timed interval 8 at the tap buffers at an unlocked code, and the logic drove the mux and flip-flop straight from the bridge.
+     - medium
+     - Route estimates on every net longer than a cell, real cells as loads, interval 8 through the mux at a locked code, and every logic output through a code driver on VDDA.
+     - Code drivers on VDDA in the whole circuit, present. Taps and edge benches with real loads and interval 8 through the mux at a locked code, to come.
+   * - R29
+     - The last CI run took 112.6 of its 120 minutes, 486 CPU minutes of which were the ten wake runs, so the drawn array and the model could not be added.
+     - high
+     - Frames start at LOCK, a search step takes two cycles, the taps bench runs the fewest cycles that time eight intervals, and the model runs inside the wake bench's runs.
+     - CI time and each bench's CPU time in the README, present. The shorter wake and taps benches, to come.
+   * - R30
+     - A search step waited one cycle more than its decision needs, about 27 cycles (2.2 us at the fast rate) over a wake.
+     - low
+     - The state registers take the decision two cycles after the code changes and apply the next code there.
+     - Icarus lock tests and the wake bench at every corner, to come with the revised controller.
+   * - R31
+     - With a light coupling, tap 0 and tap 8 crossed at 0.769 V and 0.704 V at ss_cold, where the nfet pair's transconductance is 29 and 10 uS, so a comparator that weighs its pairs by common mode balanced about 200 ps off.
+     - high
+     - The TAP and REF pairs get separate tails of equal current, and the coupling keeps the first circuit's strength.
+     - Taps bench without mismatch at every corner, with the largest systematic interval error as an own row and the crossing levels of tap 0 and tap 8 printed, to come. Rows ``lock_fast`` and ``lock_slow``, present.
+   * - R32
+     - The controller drew 84 uW, gating its search registers leaves about 46 uW against 25 budgeted, and the budget left out the coupling pair's gate load and the matching area, so the IP came to 228 to 247 uW.
+     - high
+     - Plain long-channel inverters at minimum width, a coupling of the first circuit's strength, a fixed load of about 80 fF, a controller that reads a pair every four cycles while pairs agree and every sixteen once one splits with its clock gated in between, and U4's detector stopped at LOCK. The budget is the limit itself, 200 uW.
+     - Rows ``power_analog`` and ``power_logic`` and the goal ``total_power_uw``, present and unmet. Split-supply power breakdown, to come.
+   * - R33
+     - At minimum width a cell's matching follows the square root of its node capacitance, so the first cell scaled to a 168 fF node still gave 1.2 % to 1.7 % with the buffer and mux.
+     - high
+     - Long channels rather than width (a plain chain at L 1.15 um gave 0.81 % a stage). A current-starved cell was measured and rejected. If no sizing meets power and matching together after three attempts, the row that misses stays pending with its best figure.
+     - Per-block Monte Carlo runs, to come. Taps bench rows ``tap_interval_*``, present and unmet.
+   * - R34
+     - EDGE, the latch XORed with the chop copy, pulsed to the wrong value at every phase edge, and with two-cycle steps the controller could sample the pulse near D = 0.8 T (U8) or 1.33 T (U4).
+     - medium
+     - The chop correction is applied at the latch's inputs while the comparator is in reset, so EDGE changes only when the corrected decision does.
+     - Edge bench row ``edge_hold`` read across the phase edge in both chop states, to come with the revised detector. Icarus lock tests at 40 % and 60 % duty, present.
+   * - R35
+     - The CPU recount is about 570 minutes, since a slow-rate extracted wake run alone is about 55 minutes and extraction must finish before the extracted benches start.
+     - low
+     - The budget is about 570 CPU minutes and 95 minutes of wall time, no single run over 60 minutes, and the detector's device count is kept down.
+     - CI time and each bench's CPU time in the README, present.
+   * - R36
+     - Measured on an eleven-cell line of plain inverters, no coupling turned the input stage's sharp edges into about 8 ns of skew and intervals that alternated by about 40 %, and couplings at L 4 and 2 um left 9 % to 15 % and 3 % to 7 %. A pair at L 1 um held 0.6 % to 2.1 %.
+     - high
+     - The coupling stays at about the first circuit's strength with its short-circuit charge budgeted (about 18 %), the cell is not balanced by a wide pfet, and the systematic interval is an own row at 2 % of a tap.
+     - Taps bench without mismatch at every corner with the systematic interval row, to come. Power breakdown by block, to come.
