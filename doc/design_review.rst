@@ -146,7 +146,7 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - The wake deck's 250 ps step limit moved the two chop states' flip points by about 24 ps in the edge bench, a numerical dead band in every U8 decision.
      - medium
      - The wake deck keeps its settings, and the README states the decision resolution of the whole-circuit bench, measured by the edge bench under the wake deck's settings. A faster setting is kept only if it moves neither a crossing nor a flip point more than the present ones.
-     - Edge bench under the wake deck's settings, recorded in the README, to come.
+     - Edge bench under the wake deck's settings, recorded in the README, present (up to about 110 ps of numerical error a decision).
    * - R28
      - Only the tap nodes carried wire estimates, the edge bench loaded each phase with 3 fF against about 7 fF for a mux leg, the taps bench timed interval 8 at the tap buffers at an unlocked code, and the logic drove the mux and flip-flop straight from the bridge.
      - medium
