@@ -26,7 +26,7 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | track_down_fast, track_up_fast | at least 2 % of T | 4.74 %, 4.75 % | ff_cold | schematic | met |
 | track_down_slow, track_up_slow | at least 2 % of T | 2.33 %, 2.33 % | ff_cold | schematic | met |
 | edge_hold | 0 decisions | 0 | all five | schematic | met |
-| edge_offset | sigma at most 20 ps | about 84 ps, 5 of 30 samples gave no value (a second comparator, tried and not kept, gave 118.5 ps) | tt, 30 samples | schematic | not met |
+| edge_offset | sigma at most 20 ps | about 84 ps, 5 of 30 samples gave no value (a second comparator gave 118.5 ps and a third, with separate tails, 133.7 ps; neither kept) | tt, 30 samples | schematic | not met |
 | leakage | at most 0.5 uA | 0.037 uA | ff_hot | schematic | met |
 | pwm_quiet_powerup | within 0.2 V of ground | 0.033 V | ff_hot, worst of five | schematic | met |
 | power_logic | at most 200 uW | 83.6 uW | tt, stated activities | routed netlist | met |
