@@ -2,8 +2,9 @@
 
 // Bugtick line model
 module bugtick_line #(
-    // Cell delay at coarse 0 and F 0, coarse step, fine step and vernier unit, in ns,
-    // for the fast rate [0] and the slow rate [1]
+    // Cell delay at coarse 0 and F 0, coarse step, fine step and vernier unit, in ns, at
+    // each rate. The defaults are round values near the tt cell; the model bench sets them
+    // from its fit at the corner.
     parameter real INTERCEPT_FAST = 6.06,
     parameter real INTERCEPT_SLOW = 13.20,
     parameter real COARSE_FAST = 0.122,

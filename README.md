@@ -66,7 +66,7 @@ The whole circuit (about 2,250 MOSFETs with the controller and sequencer in d_co
 
 wake_us runs from PD falling to LOCK, and every later cycle is within 0.25 % of T. lock_error_pct is the worst cycle from LOCK to the end, step_error_max_pct the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 240 fF each. The 6 us stretch wake is missed at every corner but ss_cold.
 
-The whole-circuit bench resolves a detector decision only as finely as its time step allows. The edge bench, run once at tt without mismatch under the wake deck's settings (KLU, reltol 1.5e-3, a 250 ps step limit) instead of its own (a 100 ps limit), moved the unchopped flip point from -1.9 ps to -111.1 ps and the chopped one from -2.0 ps to -42.4 ps (schematic, `signoff sim` with a copy of the edge deck that carries the wake deck's options, 2026-12-23). Every U8 decision in the wake bench therefore carries up to about 110 ps of numerical error, and the lock figures above hold to about 40 ps at best. No setting has been found that resolves decisions finer without raising the wake bench's CPU time beyond CI's limit.
+The whole-circuit bench resolves a detector decision only as finely as its time step allows. The edge bench, run once at tt without mismatch under the wake deck's settings (KLU, reltol 1.5e-3, a 250 ps step limit) instead of its own (a 100 ps limit), moved the unchopped flip point from -1.9 ps to -111.1 ps and the chopped one from -2.0 ps to -42.4 ps (schematic, `signoff sim` with a copy of the edge deck that carries the wake deck's options, 2026-12-23). Every U8 decision in the wake bench therefore carries up to about 110 ps of numerical error, and the lock figures above hold to about 40 ps at best. A finer step was not tried in this run. The plan's own measurement put a 100 ps limit at about 2.5 times the wake bench's CPU time, which CI cannot carry.
 
 ![Wake and lock at tt, fast rate](doc/wake_lock_tt.png)
 
@@ -133,7 +133,7 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 | flow | controller through the OpenROAD flow | 1 | about 4 min |
 | wake | whole circuit, 142 cycles at the fast rate and 135 at the slow rate | 10 | 31 to 46 min fast, 51 to 76 min slow (ff slowest) |
 
-The wake bench sets the CI time. Its ten runs took 486 CPU minutes between them in the last CI run, against about 190 for everything else, and the two ff slow-rate runs (76 and 68 minutes) start last and end it, so CI takes nearly two hours on 8 cores against the specification's aim of 30 minutes and the plan's estimate of about 55. The time goes into the whole circuit's 2,250 MOSFETs (the plan counted about 1,420, and the nine detectors with their choppers and dummy pairs alone hold about 1,050) at roughly 3 CPU minutes a simulated microsecond. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The last CI run, on a clean clone of the commit that declared the wake bench with an empty HOME, took 109.4 minutes of wall time and 679 CPU minutes. The CPU times in the table come from that run, except those of the small benches, which were taken earlier while other work shared the cores.
+The wake bench sets the CI time. Its ten runs took 486 CPU minutes between them in the last CI run, against about 190 for everything else, and the two ff slow-rate runs (76 and 68 minutes) start last and end it, so CI takes nearly two hours on 8 cores against the specification's aim of 30 minutes and the plan's estimate of about 55. The time goes into the whole circuit's 2,250 MOSFETs (the plan counted about 1,420, and the nine detectors with their choppers and dummy pairs alone hold about 1,050) at roughly 3 CPU minutes a simulated microsecond. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The last CI run, on a clean clone of the commit that declared the wake bench with an empty HOME, took 109.4 minutes of wall time and 679 CPU minutes. The CI run on a clean clone of the commit that added the model bench, with an empty HOME and no other work on the machine, took 79.5 minutes of wall time and 528 CPU minutes, and ended SIGNOFF OPEN. The CPU times in the table come from that run, except those of the small benches, which were taken earlier while other work shared the cores.
 
 ## Tools
 
