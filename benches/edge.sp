@@ -3,242 +3,304 @@
 .param period=81.38n
 .param ramp=2n
 .param start=2n
-.param skew0=0 skew1=0
+.param skew=0
+.param chop=0
+.param qinit=0
 .param coarse_code=40
+.param tstop=22n
 .csparam period={period}
 .csparam half={vdd/2}
+.csparam tend={tstop}
+.csparam vdd_now={vdd}
 .options num_threads=1
-* a longer step lets the comparator decide inside one step
-.tran 20p {start + 1.75*period + 25n} 0 100p
+* a 10 ps step limit over the whole run, so the decision is not set by the integration error
+.tran 5p {tstop} 0 10p
 
 * supply
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdda 0.5
 
-* TAP clock, cycle k rising at start + k*period; written as the REF clock so that equal edges share one breakpoint
-vtp tclkp_src 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {start+period/2} {vdd} {start+period/2+ramp} 0
-+ {start+period} 0 {start+period+ramp} {vdd} {start+1.5*period} {vdd} {start+1.5*period+ramp} 0)
-vtn tclkn_src 0 pwl(0 {vdd} {start} {vdd} {start+ramp} 0 {start+period/2} 0 {start+period/2+ramp} {vdd}
-+ {start+period} {vdd} {start+period+ramp} 0 {start+1.5*period} 0 {start+1.5*period+ramp} {vdd})
+* clocking tap, rising at start and falling half a period later
+vtp tclkp_src 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {start+period/2} {vdd} {start+period/2+ramp} 0)
+vtn tclkn_src 0 pwl(0 {vdd} {start} {vdd} {start+ramp} 0 {start+period/2} 0 {start+period/2+ramp} {vdd})
 rtp tclkp_src tclkp 1k
 rtn tclkn_src tclkn 1k
 
-* REF clock, rising skew0 after the TAP clock in cycle 0 and skew1 after it in cycle 1
-vrp rclkp_src 0 pwl(0 0 {start+skew0} 0 {start+skew0+ramp} {vdd} {start+period/2} {vdd} {start+period/2+ramp} 0
-+ {start+period+skew1} 0 {start+period+skew1+ramp} {vdd} {start+1.5*period} {vdd} {start+1.5*period+ramp} 0)
-vrn rclkn_src 0 pwl(0 {vdd} {start+skew0} {vdd} {start+skew0+ramp} 0 {start+period/2} 0 {start+period/2+ramp} {vdd}
-+ {start+period+skew1} {vdd} {start+period+skew1+ramp} 0 {start+1.5*period} 0 {start+1.5*period+ramp} {vdd})
+* sampled tap, rising skew after the clocking tap
+vrp rclkp_src 0 pwl(0 0 {start+skew} 0 {start+skew+ramp} {vdd})
+vrn rclkn_src 0 pwl(0 {vdd} {start+skew} {vdd} {start+skew+ramp} 0)
 rrp rclkp_src rclkp 1k
 rrn rclkn_src rclkn 1k
 
 * static code lines at a mid code, fast range
-vc0 c0 0 {vdd*(floor(coarse_code/1) - 2*floor(coarse_code/2))}
-vc1 c1 0 {vdd*(floor(coarse_code/2) - 2*floor(coarse_code/4))}
-vc2 c2 0 {vdd*(floor(coarse_code/4) - 2*floor(coarse_code/8))}
-vc3 c3 0 {vdd*(floor(coarse_code/8) - 2*floor(coarse_code/16))}
-vc4 c4 0 {vdd*(floor(coarse_code/16) - 2*floor(coarse_code/32))}
-vc5 c5 0 {vdd*(floor(coarse_code/32) - 2*floor(coarse_code/64))}
-vc6 c6 0 {vdd*(floor(coarse_code/64) - 2*floor(coarse_code/128))}
-vcb0 cb0 0 {vdd - vdd*(floor(coarse_code/1) - 2*floor(coarse_code/2))}
-vcb1 cb1 0 {vdd - vdd*(floor(coarse_code/2) - 2*floor(coarse_code/4))}
-vcb2 cb2 0 {vdd - vdd*(floor(coarse_code/4) - 2*floor(coarse_code/8))}
-vcb3 cb3 0 {vdd - vdd*(floor(coarse_code/8) - 2*floor(coarse_code/16))}
-vcb4 cb4 0 {vdd - vdd*(floor(coarse_code/16) - 2*floor(coarse_code/32))}
-vcb5 cb5 0 {vdd - vdd*(floor(coarse_code/32) - 2*floor(coarse_code/64))}
-vcb6 cb6 0 {vdd - vdd*(floor(coarse_code/64) - 2*floor(coarse_code/128))}
+.func bit(x, n) {floor(x/pow(2, n)) - 2*floor(x/pow(2, n+1))}
+vc0 c0 0 {vdd*bit(coarse_code, 0)}
+vc1 c1 0 {vdd*bit(coarse_code, 1)}
+vc2 c2 0 {vdd*bit(coarse_code, 2)}
+vc3 c3 0 {vdd*bit(coarse_code, 3)}
+vc4 c4 0 {vdd*bit(coarse_code, 4)}
+vc5 c5 0 {vdd*bit(coarse_code, 5)}
+vc6 c6 0 {vdd*bit(coarse_code, 6)}
+vcb0 cb0 0 {vdd - vdd*bit(coarse_code, 0)}
+vcb1 cb1 0 {vdd - vdd*bit(coarse_code, 1)}
+vcb2 cb2 0 {vdd - vdd*bit(coarse_code, 2)}
+vcb3 cb3 0 {vdd - vdd*bit(coarse_code, 3)}
+vcb4 cb4 0 {vdd - vdd*bit(coarse_code, 4)}
+vcb5 cb5 0 {vdd - vdd*bit(coarse_code, 5)}
+vcb6 cb6 0 {vdd - vdd*bit(coarse_code, 6)}
 vfhigh fhigh 0 {vdd}
 vflow flow 0 0
 
-* delay cells making the TAP and REF ramps
-xdtap tclkp tclkn tapp tapn c0 c1 c2 c3 c4 c5 c6 cb0 cb1 cb2 cb3 cb4 cb5 cb6
+* delay cells making the two taps' ramps
+xdclk tclkp tclkn tapp tapn c0 c1 c2 c3 c4 c5 c6 cb0 cb1 cb2 cb3 cb4 cb5 cb6
 + fhigh flow fhigh fhigh flow fhigh fhigh flow fhigh vdda 0 bugtick_delay
 xdref rclkp rclkn refp refn c0 c1 c2 c3 c4 c5 c6 cb0 cb1 cb2 cb3 cb4 cb5 cb6
 + fhigh flow fhigh fhigh flow fhigh fhigh flow fhigh vdda 0 bugtick_delay
 
-* every ramp node loaded as in the array: next cell, tap buffer, three detector pairs, wire
-xnexttap tapp tapn vdda 0 bugtick_term
+* ramp loads as in the array: next cell, tap buffer, wire
+xnextclk tapp tapn vdda 0 bugtick_term
 xnextref refp refn vdda 0 bugtick_term
-xbuftap tapp tapn ph phb vdda 0 bugtick_tapbuf
-xbufref refp refn phref phbref vdda 0 bugtick_tapbuf
-xdummytapa tapp tapn vdda 0 bugtick_refload
-xdummytapb tapp tapn vdda 0 bugtick_refload
-xdummyrefa refp refn vdda 0 bugtick_refload
-xdummyrefb refp refn vdda 0 bugtick_refload
+xbufclk tapp tapn ph phb vdda 0 bugtick_tapbuf
+xbufref refp refn smp smpb vdda 0 bugtick_tapbuf
 cwiretapp tapp 0 35f
 cwiretapn tapn 0 35f
 cwirerefp refp 0 35f
 cwirerefn refn 0 35f
 
-* phase loads: multiplexer leg
+* phase loads as on ph8 and ph0: a multiplexer leg and its route, and a dummy sampler input on the clocking phase
 cph ph 0 3f
 cphb phb 0 3f
-cphref phref 0 3f
-cphbref phbref 0 3f
+csmp smp 0 3f
+csmpb smpb 0 3f
+xload ph vdda 0 bugtick_smpload
 
-* detector under test, always enabled as in U4 and U8
-xchop tapp tapn refp refn ph vdda dec inap inan inbp inbn ck edge vdda 0 bugtick_chopper
-xcomp ck inap inan inbp inbn dec decb vdda 0 bugtick_strongarm
+* unit's detector, enabled as in U8
+xchop ph smp sinp sinn s sb vdda 0 bugtick_chopper
+xsamp ph vdda sinp sinn s sb edge vdda 0 bugtick_strongarm
 
-* EDGE load: controller input and power-down clamp
-cedge edge 0 2f
+* EDGE load: route, controller input and power-down clamp
+cedge edge 0 5f
 xclamp edge 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* defined start: chop state 0, copy and decision opposite to their first values
-.ic v(xchop.tm)=0 v(xchop.tmb)={vdd} v(xchop.tsl)={vdd} v(xchop.s)=0 v(xchop.sb)={vdd}
-.ic v(xchop.cm)=0 v(xchop.cmb)={vdd} v(xchop.csl)=0 v(xchop.c)={vdd} v(xchop.cb)=0
-.ic v(dec)=0 v(decb)={vdd}
+* defined start: the chop state and the output latch
+.ic v(xchop.x)={vdd*(1-chop)} v(xchop.m)={vdd*chop} v(xsamp.q)={vdd*qinit} v(xsamp.qb)={vdd*(1-qinit)}
 
-.save v(tapp) v(tapn) v(refp) v(refn) v(ph) v(ck) v(edge) v(xchop.s)
+.save v(tapp) v(tapn) v(refp) v(refn) v(ph) v(smp) v(edge) v(s)
 
 .control
 set num_threads=1
 
-* search settings: half-width of each bracket and number of halvings
+* bracket half-width and halvings: 1024 ps / 2^9 = 2 ps
 let width = 512e-12
-let steps = 8
+let steps = 9
+let widest = 8e-9
 
-let step = 0
-let skew_state0 = 0
-let skew_state1 = 0
-let low0 = 0
-let high0 = 0
-let low1 = 0
-let high1 = 0
+let missing = 0
+let undecided = 0
+let saturated = 0
+let misplaced = 0
 let offset0 = 0
 let offset1 = 0
-let decisions = 0
+let flip0 = 0
+let flip1 = 0
+let high_edge = -1
+let state = 0
+let base = 0
+let low = 0
+let high = 0
+let dt_low = 0
+let dt_high = 0
+let ran_low = 0
+let ran_high = 0
+let skew_now = 0
+let step = 0
+let late = 0
+let half_width = 0
+let tdec_near_ps = -1
+let tclk_ns = -1
 let mismatches = 0
-let misplaced = 0
-let missing = 0
-let first_low0 = 0
-let first_high0 = 0
-let first_low1 = 0
-let first_high1 = 0
+let decisions = 0
 
-while step <= steps
-  * cycle 0 runs in chop state 0 and cycle 1 in state 1
-  alterparam skew0 = $&skew_state0
-  alterparam skew1 = $&skew_state1
-  reset
-  run
+while state <= 1
+  alterparam chop = $&state
+  alterparam qinit = 0
 
-  * mark every measure missing until it succeeds
-  let ttap0 = -1
-  let ttap1 = -1
-  let tref0 = -1
-  let tref1 = -1
-  let tph0 = -1
-  let tph1 = -1
-  let edge0a = -1
-  let edge0b = -1
-  let edge1a = -1
-  let edge1b = -1
-  let state0 = -1
-  let state1 = -1
-  let tck0 = -1
-  let tck1 = -1
-
-  * crossing times of both ramps and the decision instants
-  let dtap = v(tapp) - v(tapn)
-  let dref = v(refp) - v(refn)
-  meas tran ttap0 when dtap=0 rise=1 > /dev/null
-  meas tran ttap1 when dtap=0 rise=2 > /dev/null
-  meas tran tref0 when dref=0 rise=1 > /dev/null
-  meas tran tref1 when dref=0 rise=2 > /dev/null
-  meas tran tph0 when v(ph)=$&half rise=1 > /dev/null
-  meas tran tph1 when v(ph)=$&half rise=2 > /dev/null
-  meas tran tck0 when v(ck)=$&half rise=1 > /dev/null
-  meas tran tck1 when v(ck)=$&half rise=2 > /dev/null
-
-  * ramp difference and slope where the comparator starts to decide
-  let before0 = tck0 - 10p
-  let before1 = tck1 - 10p
-  let after0 = tck0 + 10p
-  let after1 = tck1 + 10p
-  let diff = dtap - dref
-  meas tran diff0 find diff at=$&tck0 > /dev/null
-  meas tran diff1 find diff at=$&tck1 > /dev/null
-  meas tran ramp_before0 find dtap at=$&before0 > /dev/null
-  meas tran ramp_after0 find dtap at=$&after0 > /dev/null
-  meas tran ramp_before1 find dtap at=$&before1 > /dev/null
-  meas tran ramp_after1 find dtap at=$&after1 > /dev/null
-
-  * EDGE a quarter and three quarters of a period after each decision
-  let at0 = tph0 + period/4
-  let bt0 = tph0 + 3*period/4
-  let at1 = tph1 + period/4
-  let bt1 = tph1 + 3*period/4
-  meas tran edge0a find v(edge) at=$&at0 > /dev/null
-  meas tran edge0b find v(edge) at=$&bt0 > /dev/null
-  meas tran edge1a find v(edge) at=$&at1 > /dev/null
-  meas tran edge1b find v(edge) at=$&bt1 > /dev/null
-  meas tran state0 find v(xchop.s) at=$&tph0 > /dev/null
-  meas tran state1 find v(xchop.s) at=$&tph1 > /dev/null
-
-  let missing = missing + (ttap0 lt 0) + (ttap1 lt 0) + (tref0 lt 0) + (tref1 lt 0) + (tph0 lt 0) + (tph1 lt 0)
-  let missing = missing + (edge0a lt -0.5) + (edge0b lt -0.5) + (edge1a lt -0.5) + (edge1b lt -0.5)
-  let missing = missing + (state0 lt -0.5) + (state1 lt -0.5) + (tck0 lt 0) + (tck1 lt 0)
-  let tap_late0 = edge0a gt half
-  let tap_late1 = edge1a gt half
-  let decisions = decisions + 2
-  let mismatches = mismatches + ((edge0b gt half) ne tap_late0) + ((edge1b gt half) ne tap_late1)
-  let misplaced = misplaced + (state0 gt half) + (state1 lt half)
-
-  * tap lag behind REF at the decision instant, from the ramp difference over the slope
-  * Taken there, and not at the crossings, so that the slope mismatch of the two delay cells stays out of the detector's figure.
-  let lag0 = -diff0/((ramp_after0 - ramp_before0)/20p)
-  let lag1 = -diff1/((ramp_after1 - ramp_before1)/20p)
-  let crossing0 = ttap0 - tref0
-  let crossing1 = ttap1 - tref1
-
-  * the same lag at zero skew
-  let base0 = lag0 + skew_state0
-  let base1 = lag1 + skew_state1
-
-  * first run centres each bracket on equal crossings, later runs halve it
-  if step eq 0
-    let low0 = base0 - width
-    let high0 = base0 + width
-    let low1 = base1 - width
-    let high1 = base1 + width
-    let first_low0 = low0
-    let first_high0 = high0
-    let first_low1 = low1
-    let first_high1 = high1
-  else
-    if tap_late0
-      let low0 = skew_state0
-    else
-      let high0 = skew_state0
+  * bracket ends first, widened until they disagree
+  let half_width = width
+  let bracketed = 0
+  let base = 0
+  while bracketed eq 0
+    let ends = 0
+    let low_late = -1
+    let high_late = -1
+    while ends <= 1
+      if ends eq 0
+        let skew_now = base - half_width
+      else
+        let skew_now = base + half_width
+      end
+      alterparam skew = $&skew_now
+      reset
+      run
+      let tclk = -1
+      let tref = -1
+      let eread = -1
+      meas tran tclk when v(ph)=$&half rise=1 > /dev/null
+      meas tran tref when v(smp)=$&half rise=1 > /dev/null
+      let tread = tend - 0.2n
+      meas tran eread find v(edge) at=$&tread > /dev/null
+      let missing = missing + (tclk lt 0) + (tref lt 0) + (eread lt -0.5)
+      let undecided = undecided + (abs(eread - half) lt half/2)
+      let s_read = -1
+      meas tran s_read find v(s) at=$&tclk > /dev/null
+      let misplaced = misplaced + ((s_read gt half) ne state)
+      * the sampled phase high at the clock reads late
+      let dt = tref - tclk
+      if ends eq 0
+        let base_offset = dt - skew_now
+        let low_late = eread gt half
+        let dt_low = dt
+      else
+        let high_late = eread gt half
+        let dt_high = dt
+      end
+      destroy all
+      let ends = ends + 1
     end
-    if tap_late1
-      let low1 = skew_state1
-    else
-      let high1 = skew_state1
+    * an earlier sampled phase reads late, a later one early
+    if low_late eq 1
+      if high_late eq 0
+        let bracketed = 1
+      end
+    end
+    if bracketed eq 0
+      let saturated = saturated + 1
+      echo "state $&state: bracket +-$&half_width saturated (late $&low_late $&high_late), widening"
+      let half_width = half_width*4
+      if half_width gt widest
+        let missing = missing + 1
+        let bracketed = 1
+      end
     end
   end
-  let offset0 = base0 - (low0 + high0)/2
-  let offset1 = base1 - (low1 + high1)/2
-  let skew_state0 = (low0 + high0)/2
-  let skew_state1 = (low1 + high1)/2
-  echo "step $&step: state 0 late $&tap_late0 offset $&offset0, state 1 late $&tap_late1 offset $&offset1, crossings apart $&crossing0 $&crossing1"
+  let low = base - half_width
+  let high = base + half_width
 
-  destroy all
-  let step = step + 1
+  * halve the bracket, unless no bracket held the flip
+  let step = 0
+  if half_width gt widest
+    let step = steps
+  end
+  while step < steps
+    let skew_now = (low + high)/2
+    alterparam skew = $&skew_now
+    reset
+    run
+    let tclk = -1
+    let tref = -1
+    let eread = -1
+    meas tran tclk when v(ph)=$&half rise=1 > /dev/null
+    meas tran tref when v(smp)=$&half rise=1 > /dev/null
+    let tread = tend - 0.2n
+    meas tran eread find v(edge) at=$&tread > /dev/null
+    let missing = missing + (tclk lt 0) + (tref lt 0) + (eread lt -0.5)
+    let undecided = undecided + (abs(eread - half) lt half/2)
+    let dt = tref - tclk
+    if eread gt half
+      let low = skew_now
+      let dt_low = dt
+    else
+      let high = skew_now
+      let dt_high = dt
+    end
+    let tclk_ns = tclk*1e9
+    destroy all
+    let step = step + 1
+  end
+
+  * offset at the phases' 50 % crossings, midway between the last late and early reads
+  if state eq 0
+    let offset0 = (dt_low + dt_high)/2
+    let flip0 = (low + high)/2
+  else
+    let offset1 = (dt_low + dt_high)/2
+    let flip1 = (low + high)/2
+  end
+  echo "state $&state: flip between skews $&low and $&high, offset $&offset0 $&offset1"
+  let state = state + 1
 end
 
-* a bracket still on its first edge means the flip lies outside it
-let saturated = (low0 eq first_low0) + (high0 eq first_high0) + (low1 eq first_low1) + (high1 eq first_high1)
+* EDGE held across the phase's falling edge: a quarter and three quarters of a period
+* after a decision 100 ps either side of the flip, in both chop states, the output
+* latch started opposite to the decision. These runs take a 50 ps step limit, which
+* is fine enough 100 ps from the flip and cuts their time by four.
+alterparam tstop = 75n
+let probe = 0
+let hold_missing = 0
+while probe <= 3
+  let pstate = probe - 2*floor(probe/2)
+  let plate = floor(probe/2) eq 0
+  alterparam chop = $&pstate
+  if pstate eq 0
+    let skew_now = flip0
+  else
+    let skew_now = flip1
+  end
+  if plate
+    let skew_now = skew_now - 100p
+    alterparam qinit = 0
+  else
+    let skew_now = skew_now + 100p
+    alterparam qinit = 1
+  end
+  alterparam skew = $&skew_now
+  reset
+  tran 5p 75n 0 50p
+  let tclk = -1
+  let ea = -1
+  let eb = -1
+  let tout = -1
+  meas tran tclk when v(ph)=$&half rise=1 > /dev/null
+  let ta = tclk + period/4
+  let tb = tclk + 3*period/4
+  meas tran ea find v(edge) at=$&ta > /dev/null
+  meas tran eb find v(edge) at=$&tb > /dev/null
+  if plate
+    meas tran tout when v(edge)=$&half rise=1 > /dev/null
+  else
+    meas tran tout when v(edge)=$&half fall=1 > /dev/null
+  end
+  let hold_missing = hold_missing + (tclk lt 0) + (ea lt -0.5) + (eb lt -0.5)
+  let decisions = decisions + 1
+  let mismatches = mismatches + ((ea gt half) ne (eb gt half)) + ((ea gt half) ne plate)
+  if probe eq 0
+    let tdec_near_ps = (tout - tclk)*1e12
+    let missing = missing + (tout lt 0)
+  end
+  echo "hold probe $&probe: state $&pstate, late $&plate, EDGE $&ea then $&eb, decided $&tout"
+  destroy all
+  let probe = probe + 1
+end
+
+let offset_state0_ps = offset0*1e12
+let offset_state1_ps = offset1*1e12
 let offset_unchopped_ps = offset0*1e12
 let offset_chopped_ps = (offset0 + offset1)/2*1e12
-echo "decisions read $&decisions, measures missing $&missing, chop states misplaced $&misplaced, brackets saturated $&saturated"
-
-* print only what every run measured
+echo "measures missing $&missing and $&hold_missing, undecided reads $&undecided, brackets widened $&saturated, chop states misplaced $&misplaced"
+echo "sense: EDGE high when the sampled phase rose before the clock"
 if missing eq 0
-  if misplaced + saturated eq 0
-    echo "offset_unchopped_ps = $&offset_unchopped_ps"
-    echo "offset_chopped_ps = $&offset_chopped_ps"
-  end
+  echo "decision_time_ps = $&tdec_near_ps"
+end
+echo "offset_state0_ps = $&offset_state0_ps"
+echo "offset_state1_ps = $&offset_state1_ps"
+
+* print the offsets only when every run measured and decided
+if missing + undecided + misplaced eq 0
+  echo "offset_unchopped_ps = $&offset_unchopped_ps"
+  echo "offset_chopped_ps = $&offset_chopped_ps"
+end
+* the hold count stands on the hold runs' own measures
+if hold_missing eq 0
   echo "edge_read_mismatch = $&mismatches"
 end
 .endc

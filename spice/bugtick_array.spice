@@ -3,8 +3,8 @@
 .subckt bugtick_array CLK REF STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV1 LV2 LV3 LV4 LV5 LV6 LV7 LV8 LR LRB
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 EDGE0 EDGE1 EDGE2 EDGE3 EDGE4 EDGE5 EDGE6 EDGE7 EDGE8 VDDA VSS
 
-* wire estimate a tap node: 0.1 fF/um, local route 50 um, and two routes as long as tap 0's
-* REF routes to U4 (100 um) and U8 (200 um), so that every tap carries the same wire
+* wire estimate a tap node: 0.1 fF/um, the local route and the two matching routes of the
+* first circuit, which the ramp nodes keep until the delay cell is revised
 .param cwire_tap=35f
 
 * clock and reference input stages
@@ -13,24 +13,35 @@ xinref REF refp refn VDDA VSS bugtick_inbuf
 
 * lead cell, so that U0 is driven by a ramp; its vernier unit stays off
 xlead clkp clkn tpl tnl LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 VDDA LR LRB VDDA VSS bugtick_delay
-* lead tap: tap buffer and three detector pairs, as on every tap
 xbuflead tpl tnl phl phbl VDDA VSS bugtick_tapbuf
-xdlead1 tpl tnl VDDA VSS bugtick_refload
-xdlead2 tpl tnl VDDA VSS bugtick_refload
-xdlead3 tpl tnl VDDA VSS bugtick_refload
 
-* U0: its tap carries the REF pairs of U4 and U8, so its own dummies go to VSS, and its vernier stays off
-xu0 tpl tnl tp0 tn0 refp refn VSS VSS VSS VSS STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 VDDA LR LRB PH0 EDGE0 VDDA VSS bugtick_unit
-xu1 tp0 tn0 tp1 tn1 refp refn tp1 tn1 tp1 tn1 STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV1 LR LRB PH1 EDGE1 VDDA VSS bugtick_unit
-xu2 tp1 tn1 tp2 tn2 refp refn tp2 tn2 tp2 tn2 STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV2 LR LRB PH2 EDGE2 VDDA VSS bugtick_unit
-xu3 tp2 tn2 tp3 tn3 refp refn tp3 tn3 tp3 tn3 STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV3 LR LRB PH3 EDGE3 VDDA VSS bugtick_unit
-* U4: tap 4 against tap 0 complemented, always clocked
-xu4 tp3 tn3 tp4 tn4 tn0 tp0 tp4 tn4 tp4 tn4 VDDA LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV4 LR LRB PH4 EDGE4 VDDA VSS bugtick_unit
-xu5 tp4 tn4 tp5 tn5 refp refn tp5 tn5 tp5 tn5 STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV5 LR LRB PH5 EDGE5 VDDA VSS bugtick_unit
-xu6 tp5 tn5 tp6 tn6 refp refn tp6 tn6 tp6 tn6 STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV6 LR LRB PH6 EDGE6 VDDA VSS bugtick_unit
-xu7 tp6 tn6 tp7 tn7 refp refn tp7 tn7 tp7 tn7 STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV7 LR LRB PH7 EDGE7 VDDA VSS bugtick_unit
-* U8: tap 8 against tap 0 one period later, always clocked
-xu8 tp7 tn7 tp8 tn8 tp0 tn0 tp8 tn8 tp8 tn8 VDDA LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV8 LR LRB PH8 EDGE8 VDDA VSS bugtick_unit
+* units: U8 samples ph0 one period later, U4 the complement of ph0, the others REF
+* U0 carries no vernier unit
+xu0 tpl tnl tp0 tn0 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 VDDA LR LRB PH0 EDGE0 VDDA VSS bugtick_unit
+xu1 tp0 tn0 tp1 tn1 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV1 LR LRB PH1 EDGE1 VDDA VSS bugtick_unit
+xu2 tp1 tn1 tp2 tn2 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV2 LR LRB PH2 EDGE2 VDDA VSS bugtick_unit
+xu3 tp2 tn2 tp3 tn3 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV3 LR LRB PH3 EDGE3 VDDA VSS bugtick_unit
+* U4 steers the coarse search and is always clocked
+xu4 tp3 tn3 tp4 tn4 ph0b VDDA LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV4 LR LRB PH4 EDGE4 VDDA VSS bugtick_unit
+xu5 tp4 tn4 tp5 tn5 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV5 LR LRB PH5 EDGE5 VDDA VSS bugtick_unit
+xu6 tp5 tn5 tp6 tn6 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV6 LR LRB PH6 EDGE6 VDDA VSS bugtick_unit
+xu7 tp6 tn6 tp7 tn7 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV7 LR LRB PH7 EDGE7 VDDA VSS bugtick_unit
+* U8 holds the lock and is always clocked
+xu8 tp7 tn7 tp8 tn8 PH0 VDDA LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV8 LR LRB PH8 EDGE8 VDDA VSS bugtick_unit
+
+* local complement of ph0 for U4, minimum so that ph0 carries little more than a sampler input
+xph0bp ph0b PH0 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph0bn ph0b PH0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* phases that no sampler takes carry a dummy sampler input, as ph0 carries U8's
+xload1 PH1 VDDA VSS bugtick_smpload
+xload2 PH2 VDDA VSS bugtick_smpload
+xload3 PH3 VDDA VSS bugtick_smpload
+xload4 PH4 VDDA VSS bugtick_smpload
+xload5 PH5 VDDA VSS bugtick_smpload
+xload6 PH6 VDDA VSS bugtick_smpload
+xload7 PH7 VDDA VSS bugtick_smpload
+xload8 PH8 VDDA VSS bugtick_smpload
 
 * terminator, so that tap 8 sees a next cell
 xterm tp8 tn8 VDDA VSS bugtick_term
