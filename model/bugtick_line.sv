@@ -88,32 +88,35 @@ module bugtick_line #(
         PH = '0;
     end
 
-    // Launch one edge per CLK cycle and post U4's and U8's decisions
-    always @(posedge CLK) begin
-        real delay, error8, error4, sign;
+    // Post U4's and U8's decisions on one edge. The code lines settle before the edge
+    // reaches tap 0, so the taps are taken from the codes half the lead after CLK, and a
+    // code applied at an edge already shapes that edge.
+    task automatic decide(input real sign);
+        real delay4, delay8, error4, error8;
+        #(LEAD / 2.0);
+        delay4 = tap(4);
+        delay8 = tap(8);
+
+        // U8: tap 8 against tap 0 one period later
+        error8 = wrap(delay8 - period + sign * OFFSET + RESIDUAL + period / 2.0, period) - period / 2.0;
+
+        // U4: tap 4 against the complement of tap 0
+        error4 = wrap(delay4 - high_time + sign * OFFSET + RESIDUAL + period / 2.0, period) - period / 2.0;
+
+        #(LEAD / 2.0 + delay4 + DECIDE);
+        if (!PD) EDGE4 = error4 > 0.0;
+        #(delay8 - delay4);
+        if (!PD) EDGE8 = error8 > 0.0;
+    endtask
+
+    // Launch one edge per CLK cycle
+    always @(posedge CLK)
         if (!PD && period > 0.0 && $realtime >= awake_at) begin
             chop = !chop;
-            sign = chop ? 1.0 : -1.0;
-            delay = tap(8);
-
-            // U8: tap 8 against tap 0 one period later
-            error8 = wrap(delay - period + sign * OFFSET + RESIDUAL + period / 2.0, period) - period / 2.0;
-
-            // U4: tap 4 against the complement of tap 0
-            error4 = wrap(tap(4) - high_time + sign * OFFSET + RESIDUAL + period / 2.0, period) - period / 2.0;
-
             fork
-                begin
-                    #(LEAD + tap(4) + DECIDE);
-                    if (!PD) EDGE4 = error4 > 0.0;
-                end
-                begin
-                    #(LEAD + delay + DECIDE);
-                    if (!PD) EDGE8 = error8 > 0.0;
-                end
+                decide(chop ? 1.0 : -1.0);
             join_none
         end
-    end
 
     // Raise each phase at its tap and drop it with CLK's high time
     for (genvar k = 0; k <= 8; k++) begin : phases
@@ -121,7 +124,8 @@ module bugtick_line #(
             if (!PD && period > 0.0 && $realtime >= awake_at)
                 fork
                     begin
-                        #(LEAD + tap(k)) PH[k] = 1'b1;
+                        #(LEAD / 2.0);
+                        #(LEAD / 2.0 + tap(k)) PH[k] = 1'b1;
                         #(high_time) PH[k] = 1'b0;
                     end
                 join_none

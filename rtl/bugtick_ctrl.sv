@@ -44,9 +44,7 @@ module bugtick_ctrl #(
     logic [8:0] fine;
     logic [7:0] low, high;
     logic [3:0] position;
-    logic       late4, late8, first;
-
-    wire searching = state != TRACK;
+    logic       first;
 
     // Intercept of the line in codes at this rate
     wire [7:0] intercept = SLOW ? 8'(C0_SLOW) : 8'(C0_FAST);
@@ -57,19 +55,15 @@ module bugtick_ctrl #(
     wire [9:0] grown_code = grown - {2'b00, intercept};
     wire [6:0] probe_next = (grown_code > 10'd127) ? 7'd127 : grown_code[6:0];
 
-    // Take one detector decision a cycle
-    always_ff @(posedge CLK or posedge RESET)
-        if (RESET) begin
-            late4 <= 1'b0;
-            late8 <= 1'b0;
-        end else begin
-            if (searching) late4 <= EDGE4;
-            late8 <= EDGE8;
-        end
+    // Read a code's decision two edges after the code is applied. The detectors' EDGE
+    // outputs change only when a decision changes, and U8's decision on the code's first
+    // edge has held for at least 0.4 of a period by then, so they go straight into the
+    // state registers without a flop.
+    wire decision_due = timer == 2'd1;
 
-    // Split the bounds on the decision just read. The bound arithmetic is held still
-    // outside the coarse searches to save power while tracking.
-    wire       late = (state == PROBE || state == BISECT) ? late4 : (state == WINDOW) && late8;
+    // Split the bounds on the decision. The bound arithmetic is held still outside the
+    // coarse searches to save power while tracking.
+    wire       late = (state == PROBE || state == BISECT) ? EDGE4 : (state == WINDOW) && EDGE8;
     wire [7:0] low_next = late ? low : {1'b0, coarse};
     wire [7:0] high_next = late ? {1'b0, coarse} : high;
     wire [8:0] bound_sum = {1'b0, low_next} + {1'b0, high_next};
@@ -89,12 +83,12 @@ module bugtick_ctrl #(
 
     // Keep or drop the bit under test of F
     wire [8:0] bit_tested = 9'd1 << position;
-    wire [8:0] fine_kept = late8 ? fine & ~bit_tested : fine;
+    wire [8:0] fine_kept = EDGE8 ? fine & ~bit_tested : fine;
 
-    // Pair of tracking decisions
-    wire down = first && late8;
-    wire up = !first && !late8;
-    wire split = first != late8;
+    // Pair of tracking decisions from consecutive cycles
+    wire down = first && EDGE8;
+    wire up = !first && !EDGE8;
+    wire split = first != EDGE8;
     wire step_down = down && fine != 9'd0;
     wire step_up = up && fine != 9'd511;
 
@@ -103,9 +97,9 @@ module bugtick_ctrl #(
 
     always_comb begin
         fine_next = fine;
-        if (state == SEARCH && timer == 2'd2)
+        if (state == SEARCH && decision_due)
             fine_next = (position != 4'd0) ? fine_kept | (bit_tested >> 1) : fine_kept;
-        if (state == TRACK && timer == 2'd3) begin
+        if (state == TRACK && timer == 2'd2) begin
             if (step_down) fine_next = fine - 9'd1;
             if (step_up) fine_next = fine + 9'd1;
         end
@@ -128,16 +122,18 @@ module bugtick_ctrl #(
             fine <= fine_next;
 
             case (state)
-                // Let the line fill on the first probe
+                // Let the line fill on the first probe. PROBE starts a cycle back, so that
+                // its first decision comes from the ninth edge after PD falls, the first
+                // after the line has filled.
                 FILL:
                     if (timer == 2'd3) begin
                         state <= PROBE;
-                        timer <= 2'd0;
+                        timer <= 2'd3;
                     end
 
                 // Climb the probe list until U4 reads late
                 PROBE:
-                    if (timer == 2'd2) begin
+                    if (decision_due) begin
                         timer <= 2'd0;
                         low <= low_next;
                         high <= high_next;
@@ -156,7 +152,7 @@ module bugtick_ctrl #(
 
                 // Bisect between the last early and the first late probe
                 BISECT:
-                    if (timer == 2'd2) begin
+                    if (decision_due) begin
                         timer <= 2'd0;
                         low <= low_next;
                         high <= high_next;
@@ -171,7 +167,7 @@ module bugtick_ctrl #(
 
                 // Bisect the window on U8 with F at mid-scale
                 WINDOW:
-                    if (timer == 2'd2) begin
+                    if (decision_due) begin
                         timer <= 2'd0;
                         low <= low_next;
                         high <= high_next;
@@ -185,7 +181,7 @@ module bugtick_ctrl #(
 
                 // Decide one bit of F a step, MSB first
                 SEARCH:
-                    if (timer == 2'd2) begin
+                    if (decision_due) begin
                         timer <= 2'd0;
                         if (position != 4'd0)
                             position <= position - 4'd1;
@@ -195,11 +191,13 @@ module bugtick_ctrl #(
 
                 // Move F by one for each pair of decisions that agree. The fine search
                 // leaves the target between F and F + 1, so the first move is a reversal.
+                // A pair is read every three cycles until LOCK and every four after it.
                 TRACK:
-                    if (timer == 2'd2) begin
-                        first <= late8;
-                    end else if (timer == 2'd3) begin
+                    if (decision_due) begin
+                        first <= EDGE8;
+                    end else if (timer == 2'd2) begin
                         if (split || step_down || step_up) LOCK <= 1'b1;
+                        timer <= (LOCK || split || step_down || step_up) ? 2'd3 : 2'd0;
                     end
 
                 default: state <= FILL;

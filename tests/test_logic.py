@@ -11,18 +11,18 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import logic_run  # noqa: E402
 
 PASSING = """line: k 1.000, fast rate
-wake 1: LOCK at cycle 75, coarse 22 F 291
-lock_cycles = 75
+wake 1: LOCK at cycle 56, coarse 22 F 291
+lock_cycles = 56
 lock_error_pct = -0.0154
 failures = 0
 RESULT PASS
-tests/cases/tb_lock.sv:380: $finish called at 7487460 (1ps)
+tests/cases/tb_lock.sv:474: $finish called at 7487460 (1ps)
 """
 
-FAILING = """wake 1: LOCK at cycle 99
-FAIL 8464.12 ns: wake 1: LOCK at cycle 99, later than 96
-FAIL 9000.00 ns: wake 2: LOCK at cycle 98, later than 96
-lock_cycles = 99
+FAILING = """wake 1: LOCK at cycle 67
+FAIL 8464.12 ns: wake 1: LOCK at cycle 67, later than 64
+FAIL 9000.00 ns: wake 2: LOCK at cycle 66, later than 64
+lock_cycles = 67
 failures = 2
 RESULT FAIL
 """
@@ -80,7 +80,7 @@ def test_parse_passing():
     parsed = logic_run.parse(PASSING)
     assert parsed["passed"]
     assert parsed["failures"] == 0
-    assert parsed["figures"]["lock_cycles"] == 75
+    assert parsed["figures"]["lock_cycles"] == 56
     assert parsed["figures"]["lock_error_pct"] == pytest.approx(-0.0154)
 
 
@@ -88,7 +88,7 @@ def test_parse_failing():
     parsed = logic_run.parse(FAILING)
     assert not parsed["passed"]
     assert parsed["failures"] == 2
-    assert parsed["figures"]["lock_cycles"] == 99
+    assert parsed["figures"]["lock_cycles"] == 67
 
 
 @pytest.mark.parametrize("text", [
@@ -119,10 +119,10 @@ def test_tally_sums_and_takes_worst():
         "r11_slow_k1.7": ("lock", logic_run.parse(PASSING)),
         "r9_fast_duty0.4": ("lock", logic_run.parse(PASSING)),
     }
-    assert logic_run.tally(outcomes) == (3, 3, {"fast": 99, "slow": 75})
+    assert logic_run.tally(outcomes) == (3, 3, {"fast": 67, "slow": 56})
     outcomes["r11_fast_k1.7"], outcomes["r9_fast_duty0.4"] = (
         outcomes["r9_fast_duty0.4"], outcomes["r11_fast_k1.7"])
-    assert logic_run.tally(outcomes) == (3, 3, {"fast": 99, "slow": 75})
+    assert logic_run.tally(outcomes) == (3, 3, {"fast": 67, "slow": 56})
 
 
 def test_tally_needs_reset():

@@ -28,7 +28,7 @@ module tb_lock;
     localparam real UNIT = 0.023;
 
     // Input stage, lead cell and U0 take about two taps. A decision is posted this long
-    // after its phase rises.
+    // after its phase rises, and EDGE is unknown in between when the decision changes.
     localparam real DECIDE = 1.0;
 
     real period, high_time, lead;
@@ -69,6 +69,18 @@ module tb_lock;
     int  skipped = 0;
     int  probes [$];
     int  visited [$];
+
+    // Decisions on the detector lines: the edge each came from, whether the line had
+    // filled, and when the first decision on the present code was posted
+    int  source4 = -1, source8 = -1;
+    logic filled4 = 1'b0, filled8 = 1'b0;
+    int  applied_edge = 0;
+    logic first_posted4 = 1'b0, first_posted8 = 1'b0;
+    real first_at4 = 0.0, first_at8 = 0.0;
+    int  read_edge = -10;
+    int  read_source = -1;
+    int  reads = 0;
+    real read_margin = 1e9;
 
     task automatic fail(input string message);
         failures++;
@@ -117,12 +129,80 @@ module tb_lock;
         end
     endtask
 
+    // Post one decision at its phase plus DECIDE
+    task automatic post(input int unit, input logic late, input int source, input logic filled,
+                        input real phase_after);
+        #(phase_after);
+        if (unit == 4) begin
+            if (edge4_line !== late) edge4_line = 1'bx;
+            #(DECIDE);
+            edge4_line = late;
+            source4 = source;
+            filled4 = filled;
+            if (source == applied_edge) begin
+                first_posted4 = 1'b1;
+                first_at4 = $realtime;
+            end
+        end else begin
+            if (edge8_line !== late) edge8_line = 1'bx;
+            #(DECIDE);
+            edge8_line = late;
+            source8 = source;
+            filled8 = filled;
+            if (source == applied_edge) begin
+                first_posted8 = 1'b1;
+                first_at8 = $realtime;
+            end
+        end
+    endtask
+
+    // Check a decision that the controller takes at this edge. It must be known, come from
+    // an edge after the line filled and at or after the edge that applied the present code,
+    // and the code's first decision must have been posted. A pair read on consecutive edges
+    // must come from two edges.
+    task automatic check_read();
+        string state;
+        int unit, source;
+        logic value, filled;
+        real posted;
+
+        state = dut.ctrl.state.name();
+        if (dut.ctrl.timer == 2'd1 && state != "FILL" || dut.ctrl.timer == 2'd2 && state == "TRACK") begin
+            unit = (state == "PROBE" || state == "BISECT") ? 4 : 8;
+            value = (unit == 4) ? edge4 : edge8;
+            source = (unit == 4) ? source4 : source8;
+            filled = (unit == 4) ? filled4 : filled8;
+            reads++;
+            if ($isunknown(value))
+                fail($sformatf("%s read U%0d at edge %0d while its decision resolves", state, unit, edges));
+            else if (!filled)
+                fail($sformatf("%s read U%0d at edge %0d from edge %0d, before the line filled", state, unit,
+                               edges, source));
+            else if (source < applied_edge)
+                fail($sformatf("%s read U%0d at edge %0d from edge %0d, before the code of edge %0d", state,
+                               unit, edges, source, applied_edge));
+            else if (!((unit == 4) ? first_posted4 : first_posted8))
+                fail($sformatf("%s read U%0d at edge %0d before the decision of edge %0d was posted", state,
+                               unit, edges, applied_edge));
+            else if (read_edge == edges - 1 && source <= read_source)
+                fail($sformatf("%s read U%0d at edges %0d and %0d from one edge %0d", state, unit, read_edge,
+                               edges, source));
+            else begin
+                posted = (unit == 4) ? first_at4 : first_at8;
+                if (($realtime - posted) / period < read_margin) read_margin = ($realtime - posted) / period;
+            end
+            read_edge = edges;
+            read_source = source;
+        end
+    endtask
+
     // Decide U4 and U8 for each edge launched into the line
     always @(posedge clk) begin
         real delay, sign, due4, due8;
         logic late4, late8;
 
         edges++;
+        if (pd === 1'b0) check_read();
         if (!pd) begin
             launches++;
 
@@ -139,10 +219,12 @@ module tb_lock;
                 late8 = $random(rng) % 2;
             end
 
-            due4 = lead / 2.0 + delay / 2.0 + DECIDE;
-            due8 = lead / 2.0 + delay + DECIDE;
-            edge4_line <= #(due4) late4;
-            edge8_line <= #(due8) late8;
+            due4 = lead / 2.0 + delay / 2.0;
+            due8 = lead / 2.0 + delay;
+            fork
+                post(4, late4, edges, launches > fill_end, due4);
+                post(8, late8, edges, launches > fill_end, due8);
+            join_none
         end
     end
 
@@ -163,6 +245,11 @@ module tb_lock;
             if (set_q === 1'b1 && lock !== 1'b1)
                 fail("SET_Q high while LOCK is low");
             if (!lock && coarse != coarse_seen) visited.push_back(coarse);
+            if (coarse != coarse_seen || f_code != f_seen) begin
+                applied_edge = edges;
+                first_posted4 = 1'b0;
+                first_posted8 = 1'b0;
+            end
             if (trace)
                 $display("edge %0d: coarse %0d F %0d EDGE4 %b EDGE8 %b LOCK %b D/T %.4f",
                          edges, coarse, f_code, edge4, edge8, lock,
@@ -232,6 +319,9 @@ module tb_lock;
         lock_edge = -1;
         pd = 1'b0;
         pd_edge = edges;
+        applied_edge = edges + 1;
+        first_posted4 = 1'b0;
+        first_posted8 = 1'b0;
         fill_end = launches + 8;
 
         // Wait for LOCK
@@ -320,7 +410,7 @@ module tb_lock;
         lead = period / 4.0;
         c0 = slow ? c0_slow : c0_fast;
         c0_line = (intercept < 0) ? c0 : intercept;
-        limit = slow ? 90 : 96;
+        limit = 64;
         void'($value$plusargs("limit=%d", limit));
         rng = seed;
         $timeformat(-9, 2, " ns", 0);
@@ -374,6 +464,8 @@ module tb_lock;
         if (skipped > 0) $display("sweep: %0d values of k out of the code range, skipped", skipped);
         $display("locks: %0d, %0d of them on a split pair", locks, split_locks);
         if (need_split && split_locks == 0) fail("no LOCK came from a split pair");
+        $display("reads: %0d decisions, the earliest %.3f of a period after its code's first decision",
+                 reads, read_margin);
         $display("lock_cycles = %0d", worst_cycles);
         $display("lock_error_pct = %.4f", worst_error);
         $display("tracking_pct = %.3f", worst_reach);

@@ -59,6 +59,20 @@ module tb_model;
         $display("delay at coarse 20, fine 10, two vernier units: %.4f ns, equation %.4f ns", measured, expected);
         if (magnitude(measured - expected) > 0.002) fail($sformatf("delay %.4f ns against %.4f ns", measured, expected));
 
+        // Check that a code applied at a CLK edge already shapes that edge
+        @(posedge clk);
+        coarse <= 7'd25;
+        fine <= 6'd0;
+        vern <= '0;
+        @(posedge ph[0]);
+        @(posedge ph[8]);
+        #0.01;
+        expected = 8 * (6.06 + 0.122 * 25);
+        measured = delay_seen;
+        $display("delay of the edge that applied coarse 25: %.4f ns, equation %.4f ns", measured, expected);
+        if (magnitude(measured - expected) > 0.002)
+            fail($sformatf("the edge that applied a code took %.4f ns against %.4f ns", measured, expected));
+
         // Read a short line early and a long line late, on U8 and U4
         apply(30, 0, '0);
         $display("coarse 30: EDGE8 %b EDGE4 %b", edge8, edge4);

@@ -92,13 +92,14 @@ module tb_reset;
         quiet = 1'b0;
     endtask
 
-    // Run awake with decisions that start unknown, as the detectors do while VDDA ramps
+    // Run awake with decisions unknown until the line has filled and posted the decision
+    // of edge 9, which the controller reads first at edge 11
     task automatic awake(input int cycles, input logic line);
         real delay;
         pd = 1'b0;
         edge4 = 1'bx;
         edge8 = 1'bx;
-        repeat (6) @(posedge clk);
+        repeat (10) @(posedge clk);
         for (int cycle = 0; cycle < cycles; cycle++) begin
             #0.5;
             start = cycle % 3 == 0;
