@@ -12,7 +12,7 @@
 .csparam half={vdd/2}
 .csparam tend={tstop}
 .csparam vdd_now={vdd}
-.options num_threads=1
+.options num_threads=1 klu
 * a 10 ps step limit over the whole run, so the decision is not set by the integration error
 .tran 5p {tstop} 0 10p
 
@@ -90,9 +90,9 @@ xclamp edge 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218
 .control
 set num_threads=1
 
-* bracket half-width and halvings: 1024 ps / 2^9 = 2 ps
-let width = 512e-12
-let steps = 9
+* bracket half-width and halvings: 512 ps / 2^8 = 2 ps
+let width = 256e-12
+let steps = 8
 let widest = 8e-9
 
 let missing = 0
