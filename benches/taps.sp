@@ -1,7 +1,8 @@
 * bugtick taps bench
 
 .param period=81.38n
-.param coarse_code=42 fine_code=32
+* the coarse code that the controller locks to at tt, fast rate (wake bench)
+.param coarse_code=49 fine_code=32
 .param switch={0.23*period}
 .options num_threads=1 klu
 .tran 20p {period/4 + 21*period} 0 250p
