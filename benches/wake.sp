@@ -3,7 +3,7 @@
 .param slow_rate=0
 .param period={slow_rate > 0.5 ? 162.76n : 81.38n}
 .param tpd=200n
-.param first_frame={ceil(tpd/period) + (slow_rate > 0.5 ? 106 : 112)}
+.param first_frame={ceil(tpd/period) + 72}
 * KLU for the whole circuit. reltol 1.5e-3 runs about 1.25 times faster than the default, and
 * over the first 1.5 us at tt it moved the tap 0 and tap 8 crossings by at most 9 ps after start-up.
 .options num_threads=1 klu reltol=1.5e-3
@@ -30,8 +30,9 @@ vref ref 0 0
 
 * Frames from the outside PWM logic, launched on rising CLK edges: the eight codes, the
 * wrap 7 to 0, and the pairs 4 to 0 and 0 to 7, in back-to-back two-cycle frames. They start
-* at a fixed cycle after the worst-case wake plus 16 cycles of tracking, because ngspice can
-* run only one Icarus co-simulation, which the controller takes.
+* at a fixed cycle, eight cycles after the latest LOCK of the logic bench's sweeps (cycle 64
+* at either rate), because ngspice can run only one Icarus co-simulation, which the
+* controller takes.
 vstart start_src 0 pwl(0 0
 + {period/4 + (first_frame + 0)*period + 300p} 0
 + {period/4 + (first_frame + 0)*period + 500p} {vdd}
@@ -194,7 +195,7 @@ cedge8 edge8 0 5f
 
 .control
 set num_threads=1
-save v(xdut.xarray.tp0) v(xdut.xarray.tn0) v(xdut.xarray.tp8) v(xdut.xarray.tn8)
+save v(xdut.xarray.tp0) v(xdut.xarray.tn0) v(xdut.xarray.tp8) v(xdut.xarray.tn8) v(xdut.ph0) v(xdut.ph8)
 + v(pwm) v(lock) v(pd) v(start) v(clk) v(code0) v(code1) v(code2) i(vvdd)
 + v(edge4) v(edge8) v(xdut.c6) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 + v(xdut.vdda)

@@ -8,6 +8,8 @@ import numpy as np
 
 TAP0 = ("v(xdut.xarray.tp0)", "v(xdut.xarray.tn0)")
 TAP8 = ("v(xdut.xarray.tp8)", "v(xdut.xarray.tn8)")
+PHASE0 = "v(xdut.ph0)"
+PHASE8 = "v(xdut.ph8)"
 CODE = ("v(code2)", "v(code1)", "v(code0)")
 FILL_CYCLES = 8
 LOCK_LIMIT_PCT = 0.25
@@ -78,7 +80,8 @@ def signed_worst(values):
 
 
 def pair_delays(time, tap0, tap8, after, period):
-    """Total delay of each rising edge: tap 8 against the tap 0 edge that launched it.
+    """Total delay of each rising edge: tap 8 against the tap 0 edge that launched it, each
+    timed where its signal crosses zero.
 
     The first tap 8 edge after the line has filled pairs with the latest tap 0 edge before
     it, because the line is shorter than a period at its lowest codes. Later edges pair in
@@ -100,7 +103,7 @@ def pair_delays(time, tap0, tap8, after, period):
 
 
 def measure(signals):
-    for name in TAP0 + TAP8 + ("v(pwm)", "v(lock)", "v(pd)", "v(start)", "v(clk)", "i(vvdd)") + CODE:
+    for name in TAP0 + TAP8 + (PHASE0, PHASE8, "v(pwm)", "v(lock)", "v(pd)", "v(start)", "v(clk)", "i(vvdd)") + CODE:
         if name not in signals:
             raise MeasureError("the transient has no %s" % name)
     time = signals.get("time")
@@ -128,10 +131,11 @@ def measure(signals):
     if t_lock < t_pd:
         raise MeasureError("LOCK rose before PD fell")
 
-    # Total delay error of every edge once the line has filled
-    tap0 = signals[TAP0[0]] - signals[TAP0[1]]
-    tap8 = signals[TAP8[0]] - signals[TAP8[1]]
-    t8, delays = pair_delays(time, tap0, tap8, t_pd + FILL_CYCLES * period, period)
+    # Total delay error of every edge once the line has filled, timed at the phases, where
+    # U8 locks the line and the mux reads it
+    phase0 = signals[PHASE0] - half
+    phase8 = signals[PHASE8] - half
+    t8, delays = pair_delays(time, phase0, phase8, t_pd + FILL_CYCLES * period, period)
     errors = (delays - period) / period * 100
     locked = t8 > t_lock
     if np.count_nonzero(locked) < 4:
@@ -146,11 +150,17 @@ def measure(signals):
     else:
         t_ready = max(t_lock, float(t8[bad[-1] + 1]) if len(bad) else t_lock)
 
-    # Slopes at the crossings, after LOCK
+    # Slopes of the tap ramps at their crossings, after LOCK
+    tap0 = signals[TAP0[0]] - signals[TAP0[1]]
+    tap8 = signals[TAP8[0]] - signals[TAP8[1]]
     t0_locked = crossings(time, tap0, 0.0)
     t0_locked = t0_locked[t0_locked > t_lock]
+    t8_locked = crossings(time, tap8, 0.0)
+    t8_locked = t8_locked[t8_locked > t_lock]
+    if len(t0_locked) == 0 or len(t8_locked) == 0:
+        raise MeasureError("no tap ramp crossing after LOCK")
     slope0 = float(np.mean(slopes_at(time, tap0, t0_locked))) * 1e-9
-    slope8 = float(np.mean(slopes_at(time, tap8, t8[locked]))) * 1e-9
+    slope8 = float(np.mean(slopes_at(time, tap8, t8_locked))) * 1e-9
 
     # Frames after LOCK: code at each START, and the PWM pulse that follows it
     start_rise = crossings(time, signals["v(start)"], half)

@@ -181,7 +181,7 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - EDGE, the latch XORed with the chop copy, pulsed to the wrong value at every phase edge, and with two-cycle steps the controller could sample the pulse near D = 0.8 T (U8) or 1.33 T (U4).
      - medium
      - The chop correction is applied at the latch's inputs while the comparator is in reset, so EDGE changes only when the corrected decision does.
-     - Edge bench row ``edge_hold`` read across the phase edge in both chop states, to come with the revised detector. Icarus lock tests at 40 % and 60 % duty, present.
+     - Edge bench row ``edge_hold`` read across the phase edge in both chop states, present. Icarus lock tests at 40 % and 60 % duty, present.
    * - R35
      - The CPU recount is about 570 minutes, since a slow-rate extracted wake run alone is about 55 minutes and extraction must finish before the extracted benches start.
      - low
@@ -192,3 +192,48 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - high
      - The coupling stays at about the first circuit's strength with its short-circuit charge budgeted (about 18 %), the cell is not balanced by a wide pfet, and the systematic interval is an own row at 2 % of a tap.
      - Taps bench without mismatch at every corner with the systematic interval row, to come. Power breakdown by block, to come.
+   * - R37
+     - Three comparators that compared the slow ramps of two taps gave a chopped offset sigma of about 84 ps, 118.5 ps and 133.7 ps against 20 ps, because at the decision the ramps move by about 0.5 V/ns through swap switches that are barely on.
+     - high
+     - Each detector is a StrongARM sampler clocked straight by its own phase, sampling a sharp phase through the chopper: U8 samples ph0 one period later, U4 the complement of ph0, the statistics units the buffered REF. The ramp nodes lose the detector inputs and the dummy pairs.
+     - Edge bench rows ``edge_offset`` and ``edge_offset_unchopped``, 30 samples at tt, the offset taken at the two phases' 50 % crossings, present. Wake bench lock rows at every corner, present. Wake at tt with three mismatch seeds, to come.
+   * - R38
+     - The first circuit's tap buffer put 86 ps sigma between the P/N crossing and PH, about 1.2 % of a tap an interval from the buffers alone.
+     - high
+     - One phase a tap, timed at the crossing of the P and N ramps, shared by the mux and the detectors, with its share of an interval budgeted at 0.8 %.
+     - Per-block Monte Carlo of the tap buffer, to come. Taps bench rows ``tap_interval_*``, present and unmet.
+   * - R39
+     - U4's and U8's samplers each loaded ph0, so ph0 ran late against the other phases and intervals 1 and 8 moved by the same amount with opposite signs.
+     - medium
+     - Every phase carries one sampler input or a dummy of it (ph0 carries U8's, ph1 to ph8 a dummy), and U4 takes ph0 through a minimum local inverter.
+     - Systematic interval row at every corner, to come. Taps bench, present.
+   * - R40
+     - Within 2 ps of its flip point the sampler took up to about 11 ns to decide, and its output latch shifted the flip by about 7 ps towards its previous decision.
+     - medium
+     - The controller takes EDGE at least 0.4 of a period after the decision, and chopping cancels the latch's memory.
+     - Edge bench prints the decision time of a read 100 ps from the flip and counts undecided reads, present. Logic bench with EDGE unknown for a window after each decision, to come.
+   * - R41
+     - CI took 79.5, 117 and 122 minutes for the same work, and the two ff slow-rate wake runs started about 45 minutes in and ended it.
+     - high
+     - The locked limits list the slow-rate wake row first, so its runs start first, and the budget is held in CPU minutes with the times recorded at each landing.
+     - CI time and each bench's CPU time in the README, present.
+   * - R42
+     - Every unit is the same cell, so a high EDGE means that ph0 was high at the unit's clock, which is late for U8 but early for U4.
+     - high
+     - U4 samples the complement of ph0, so EDGE[4] keeps the sense of the first circuit.
+     - Edge bench prints the sense of a decision, present. Wake bench at every corner, present.
+   * - R43
+     - Balancing every phase to what ph0 carried cost about 12.5 uW against 8 uW for all tap buffers.
+     - high
+     - U4 takes ph0 through a small local buffer, the sampler's input pair is minimum, the lead cell loses its banks, and the phase loads are counted in the power budget.
+     - Row ``power_analog``, present and unmet. Lead cell without banks and split-supply power table, to come.
+   * - R44
+     - The sampler's systematic offset lengthens the locked total delay and lands in interval 8, about -0.46 % of a tap at tt.
+     - medium
+     - The offset is compensated to within 25 ps, and the systematic interval row is judged at the controller's locked code.
+     - Edge bench prints the systematic offset (nominal run), present. Compensation and systematic interval row, to come.
+   * - R45
+     - A clock gate shared by every unit would sit in U8's clock path and add roughly 100 to 200 ps to the systematic offset.
+     - medium
+     - An enable in series with the sampler's tail, held on in U8 and U4, so the clock drives the sampler straight.
+     - Edge bench with the enable device present, present.

@@ -39,7 +39,8 @@ FRAME_CODES = [0, 1, 2, 3, 4, 5, 6, 7, 0, 4, 0, 7]
 SEARCH_CYCLES = 12
 
 
-def synthetic(delay_errors=None, step_offsets=None, lock_time=2e-6, frames=None, pwm_glitch=0.0):
+def synthetic(delay_errors=None, step_offsets=None, lock_time=2e-6, frames=None, pwm_glitch=0.0,
+              phase8_lag=0.0):
     """A transient with lock at lock_time, total delays T*(1+error) and back-to-back two-cycle frames."""
     codes = FRAME_CODES if frames is None else frames
     cycles = 70
@@ -62,6 +63,10 @@ def synthetic(delay_errors=None, step_offsets=None, lock_time=2e-6, frames=None,
     signals["v(xdut.xarray.tn0)"] = (VDD - tap0) / 2
     signals["v(xdut.xarray.tp8)"] = (tap8 + VDD) / 2
     signals["v(xdut.xarray.tn8)"] = (VDD - tap8) / 2
+
+    # phases: sharp edges from the tap buffers, 150 ps after the ramps cross
+    signals["v(xdut.ph0)"] = ramp(time, tap0_times + 150e-12, 250e-12, 0, VDD)
+    signals["v(xdut.ph8)"] = ramp(time, tap8_times + 150e-12 + phase8_lag, 250e-12, 0, VDD)
 
     # frames: START and CODE for one cycle, the pulse rises at ph0 of the next cycle
     # and falls CODE taps into the cycle after
@@ -108,6 +113,13 @@ def test_known_answers(tmp_path):
     assert figures["step_error_max_pct"] == pytest.approx(0.0, abs=0.1)
     assert figures["power_uw"] == pytest.approx(90.0, rel=1e-3)
     assert figures["slope_tap0_v_per_ns"] == pytest.approx(1.2, rel=0.02)
+
+
+def test_lock_is_timed_at_the_phases(tmp_path):
+    print("ph8 lagging its ramp by 0.1 % of T more than ph0 lags its own")
+    write_raw(tmp_path / "wake.raw", synthetic(phase8_lag=PERIOD * 0.001))
+    figures = wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+    assert figures["lock_error_pct"] == pytest.approx(0.1, abs=0.003)
 
 
 def test_short_line_is_negative(tmp_path):

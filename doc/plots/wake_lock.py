@@ -20,9 +20,11 @@ def main(argv):
     print(f"wake_lock: reading {raw}", flush=True)
     signals = read_raw(raw)
     time = signals["time"]
-    tap0 = signals["v(xdut.xarray.tp0)"] - signals["v(xdut.xarray.tn0)"]
-    tap8 = signals["v(xdut.xarray.tp8)"] - signals["v(xdut.xarray.tn8)"]
     vdd = float(np.max(signals["v(pd)"]))
+
+    # Time the line at its phases, as the wake bench does
+    tap0 = signals["v(xdut.ph0)"] - vdd / 2
+    tap8 = signals["v(xdut.ph8)"] - vdd / 2
 
     # Take the period from CLK and the PD fall from PD
     rises = crossings(time, signals["v(clk)"], vdd / 2)
