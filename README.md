@@ -18,7 +18,7 @@ PD -> wake reset (on VDD) -> reset of controller and sequencer
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The wake rows come from the wake bench at tt and both rates (`signoff sim signoff/bugtick.toml wake --corner tt`, 2026-12-24); CI judges them at all five corners. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The figures are from the CI run of 2026-12-24 on a clean clone, which ended SIGNOFF OPEN. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -27,8 +27,8 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | track_down_fast, track_up_fast | at least 2 % of T | 4.74 %, 4.75 % | ff_cold | schematic | met |
 | track_down_slow, track_up_slow | at least 2 % of T | 2.33 %, 2.33 % | ff_cold | schematic | met |
 | edge_hold | 0 decisions | 0 | all five | schematic | met |
-| edge_offset | sigma at most 20 ps | 7.39 ps | tt, 30 samples | schematic | met |
-| edge_offset_unchopped | sigma at most 20 ps (reported) | 10.3 ps | tt, 30 samples | schematic | met |
+| edge_offset | sigma at most 20 ps | 7.48 ps | tt, 30 samples | schematic | met |
+| edge_offset_unchopped | sigma at most 20 ps (reported) | 10.4 ps | tt, 30 samples | schematic | met |
 | leakage | at most 0.5 uA | 0.037 uA | ff_hot | schematic | met |
 | pwm_quiet_powerup | within 0.2 V of ground | 0.033 V | ff_hot, worst of five | schematic | met |
 | power_logic | at most 200 uW | 86.8 uW | tt, stated activities | routed netlist | met |
@@ -36,14 +36,14 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 9.36 ns, 0.09 ns | ff -40 C 1.95 V | routed netlist | met |
 | flow_route, flow_antenna | 0 | 0, 0 | | routed netlist | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
-| wake_fast, wake_slow | at most 10 us, 20 us | 4.70 us, 9.93 us | tt | schematic | met |
-| wake_fast_stretch | at most 6 us (stretch) | 4.70 us | tt | schematic | stretch, met at tt |
-| lock_fast, lock_slow | within 0.25 % of T | -0.114 %, -0.065 % | tt | schematic | met |
+| wake_fast, wake_slow | at most 10 us, 20 us | 5.03 us (ff_cold), 9.93 us (tt) | worst of five | schematic | met |
+| wake_fast_stretch | at most 6 us (stretch) | 5.03 us | ff_cold, worst of five | schematic | stretch, met |
+| lock_fast, lock_slow | within 0.25 % of T | -0.159 %, -0.093 % | ff_hot, worst of five | schematic | met |
 | function_typical | at most 5 % of a tap | 1.24 % | tt, fast rate | schematic | met |
-| function_corners | at most 5 % of a tap | 1.24 %, 0.42 % | tt, fast and slow rate | schematic | met |
-| pwm_quiet_fast, pwm_quiet_slow | within 0.2 V of ground | 0.026 V, 0.026 V | tt | schematic | met |
+| function_corners | at most 5 % of a tap | 1.83 % | ss_cold, fast rate, worst of ten | schematic | met |
+| pwm_quiet_fast, pwm_quiet_slow | within 0.2 V of ground | 0.032 V, 0.032 V | ff_hot, worst of five | schematic | met |
 | power_analog | at most 200 uW | 282.8 uW | tt, fast rate | schematic | not met |
-| tap_interval_1 to 8 | sigma at most 1.5 % of a tap | 1.91 % to 2.78 % with the first detector, before the taps bench moved to the locked code | tt, 30 samples | schematic | not met |
+| tap_interval_1 to 8 | sigma at most 1.5 % of a tap | 1.95 % to 2.88 % | tt, 30 samples, at the tt locked code | schematic | not met |
 | model_wake, logic_bench | see the specification | | | | pending |
 | thdn_stretch | at most -90 dB (stretch) | not built | | model | pending |
 
@@ -51,14 +51,22 @@ The power-down current of the whole IP is the leakage row plus the wake reset bl
 
 ### Whole circuit
 
-The whole circuit (1,765 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks and tracks, and from cycle 75 it runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. The frames start eight cycles after the latest LOCK of the logic bench's sweeps, because ngspice can run only one Icarus co-simulation, which the controller takes. The figures below are from the schematic, `signoff sim signoff/bugtick.toml wake --corner tt` on 2026-12-24. CI runs the same bench at all five corners and both rates.
+The whole circuit (1,765 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks and tracks, and from cycle 75 it runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. The frames start eight cycles after the latest LOCK of the logic bench's sweeps, because ngspice can run only one Icarus co-simulation, which the controller takes. The figures below are from the schematic, printed by the CI run of 2026-12-24 on a clean clone (`.ci/run`, `signoff run signoff/bugtick.toml`); `signoff sim signoff/bugtick.toml wake --corner tt` gave the same tt figures.
 
 | Corner | Rate | wake_us (cycles) | lock_error_pct | step_error_max_pct | power_uw | PWM before START | tap 0 / tap 8 slope (V/ns) |
 |---|---|---|---|---|---|---|---|
 | tt | fast | 4.70 (57.8) | -0.114 | 1.24 | 282.8 | 0.026 V | 0.228 / 0.229 |
+| ss_cold | fast | 4.38 (53.8) | -0.147 | 1.83 | 152.5 | 0.030 V | 0.233 / 0.233 |
+| ss_hot | fast | 4.70 (57.8) | -0.116 | 0.71 | 160.5 | 0.029 V | 0.278 / 0.266 |
+| ff_cold | fast | 5.03 (61.8) | -0.120 | 0.71 | 483.3 | 0.023 V | 0.300 / 0.299 |
+| ff_hot | fast | 5.03 (61.8) | -0.159 | 0.99 | 473.8 | 0.032 V | 0.286 / 0.290 |
 | tt | slow | 9.93 (61.0) | -0.065 | 0.42 | 269.0 | 0.026 V | 0.116 / 0.118 |
+| ss_cold | slow | 9.28 (57.0) | -0.070 | 0.71 | 148.2 | 0.030 V | 0.075 / 0.074 |
+| ss_hot | slow | 8.96 (55.0) | -0.086 | 0.80 | 153.5 | 0.029 V | 0.141 / 0.130 |
+| ff_cold | slow | 9.61 (59.0) | 0.045 | 0.51 | 464.8 | 0.023 V | 0.160 / 0.160 |
+| ff_hot | slow | 9.61 (59.0) | -0.093 | 0.64 | 455.0 | 0.032 V | 0.145 / 0.147 |
 
-wake_us runs from PD falling to LOCK, and every later cycle is within 0.25 % of T. lock_error_pct is the worst cycle from LOCK to the end, timed from ph0 to ph8 at half the supply, where U8 locks the line and the mux reads it. step_error_max_pct is the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 230 fF each and every unit's chop toggle runs, stopped sampler or not. With the sampler's decision taken two cycles after its code, the fast-rate wake at tt meets the 6 us stretch.
+wake_us runs from PD falling to LOCK, and every later cycle is within 0.25 % of T. lock_error_pct is the worst cycle from LOCK to the end, timed from ph0 to ph8 at half the supply, where U8 locks the line and the mux reads it. step_error_max_pct is the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 230 fF each and every unit's chop toggle runs, stopped sampler or not. With the sampler's decision taken two cycles after its code, the fast-rate wake meets the 6 us stretch at every corner.
 
 The whole-circuit bench resolves a detector decision only as finely as its time step allows. The edge bench, run once at tt without mismatch under the wake deck's settings (KLU, reltol 1.5e-3, a 250 ps step limit) instead of its own (a 10 ps limit), moved the flip point by about 20 ps in both chop states, from 59.8 ps to 79.8 ps (schematic, `signoff sim` with a copy of the edge deck that carries the wake deck's options, 2026-12-23). Every U8 decision in the wake bench therefore carries about 20 ps of numerical error, against a lock limit of 203 ps at the fast rate. The first comparator, which compared two ramps, had moved by up to 110 ps under the same settings.
 
@@ -72,11 +80,11 @@ The taps bench on the present cells (`signoff sim` with the taps bench at tt, on
 
 Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its local complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low) without a gate in any clock path. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a minimum local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell. Phases that no sampler takes carry a dummy sampler input (`bugtick_smpload`).
 
-The edge bench (`benches/edge.sp`) makes the two phases with two delay cells and tap buffers loaded as in the array, and searches the skew between them at which the decision flips, to 2 ps in each chop state, with a 10 ps step limit. The offset is the time from the clocking phase's 50 % crossing to the sampled phase's at the flip. The figures below come from the schematic (`signoff sim signoff/bugtick.toml edge`, 2026-12-23).
+The edge bench (`benches/edge.sp`) makes the two phases with two delay cells and tap buffers loaded as in the array, and searches the skew between them at which the decision flips, to 2 ps in each chop state, with a 10 ps step limit. The offset is the time from the clocking phase's 50 % crossing to the sampled phase's at the flip. The figures below come from the schematic (`signoff sim signoff/bugtick.toml edge`, 2026-12-23, with the 30-sample sigmas from the CI run of 2026-12-24).
 
 | Corner | Samples | Chopped offset | Before chopping | Decision 100 ps from the flip |
 |---|---|---|---|---|
-| tt | 30 with mismatch | sigma 7.39 ps (47.7 to 74.7 ps) | sigma 10.3 ps (43.1 to 89.4 ps) | 428 to 485 ps |
+| tt | 30 with mismatch | sigma 7.48 ps | sigma 10.4 ps | |
 | tt | nominal | 58.8 ps | 59.8 ps | 454 ps |
 | ss_cold | nominal | 88.6 ps | 89.6 ps | 759 ps |
 | ss_hot | nominal | 104.3 ps | 106.3 ps | 797 ps |
@@ -139,9 +147,9 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 | leakage | whole circuit in power-down for 3 us | 1 | about 35 s |
 | logic | Icarus reset, lock and sequencer tests | 1, and 1 more for the planted sequencer fault | about 10 s |
 | flow | controller through the OpenROAD flow | 1 | about 4 min |
-| wake | whole circuit, 102 cycles at either rate | 10 | about 22 min fast and 33 min slow at tt, ff slower |
+| wake | whole circuit, 102 cycles at either rate | 10 | 18 to 26 min fast, 29 to 36 min slow (ff slowest) |
 
-The wake bench sets the CI time. Its runs are shorter than before in two ways: the search takes a decision two cycles after its code instead of three, so the line locks about 20 cycles sooner, and the frames start at cycle 75 instead of cycle 115. The whole circuit also lost about 490 MOSFETs with the samplers. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The specification's aim of 30 minutes is not met. With the first detector and three-cycle search steps, CI on clean clones took 79.5, 117 and 122 minutes of wall time (528 to 679 CPU minutes).
+The wake bench sets the CI time. Its runs are shorter than before in two ways: the search takes a decision two cycles after its code instead of three, so the line locks about 20 cycles sooner, and the frames start at cycle 75 instead of cycle 115. The whole circuit also lost about 490 MOSFETs with the samplers. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The specification's aim of 30 minutes is not met. The CI run of 2026-12-24 on a clean clone of the commit with the samplers and two-cycle steps, with an empty HOME and no other work on the machine, took 55.2 minutes of wall time and 419 CPU minutes, of which the ten wake runs took 263, and ended SIGNOFF OPEN. With the first detector and three-cycle search steps, CI on clean clones had taken 79.5, 117 and 122 minutes (528 to 679 CPU minutes). The wake times in the table are wall times of that CI run, with every core busy.
 
 ## Tools
 
