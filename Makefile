@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := rtl/bugtick_wake.sv rtl/bugtick_ctrl.sv rtl/bugtick_seq.sv rtl/bugtick_logic.sv
 
-.PHONY: all netlists sheets logic deps test wake flow plots clean
+.PHONY: all netlists sheets logic deps test wake wake-mismatch flow plots clean
 
 all: netlists logic
 
@@ -39,6 +39,10 @@ deps:
 # Run the wake bench at typical
 wake: all deps
 	signoff sim signoff/bugtick.toml wake --corner tt
+
+# Run the wake bench at tt over three mismatch draws, outside CI (about 60 CPU minutes)
+wake-mismatch: all deps
+	signoff sim signoff/outside/wake_mismatch.toml wake --corner tt -j 3 --out $(BUILD)/signoff/wake_mismatch
 
 # Draw the datasheet's wake plot from the typical fast-rate run of `make wake`
 WAKE_RAW ?= $(BUILD)/signoff/bugtick.sim.wake/spec/wake/tt_slow_rate_0/wake.raw

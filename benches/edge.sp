@@ -67,12 +67,15 @@ cwiretapn tapn 0 35f
 cwirerefp refp 0 35f
 cwirerefn refn 0 35f
 
-* phase loads as on ph8 and ph0: a multiplexer leg and its route, and a dummy sampler input on the clocking phase
+* phase loads as on ph8 and ph0: a multiplexer leg and its route, two dummy inverter loads on
+* the clocking phase, and the complement for U4 on the sampled phase
 cph ph 0 3f
 cphb phb 0 3f
 csmp smp 0 3f
 csmpb smpb 0 3f
-xload ph vdda 0 bugtick_smpload
+xloada ph vdda 0 bugtick_smpload
+xloadb ph vdda 0 bugtick_smpload
+xloadsmp smp vdda 0 bugtick_smpload
 
 * unit's detector, enabled as in U8
 xchop ph smp sinp sinn s sb vdda 0 bugtick_chopper
@@ -97,6 +100,7 @@ let widest = 8e-9
 
 let missing = 0
 let undecided = 0
+let metastable = 0
 let saturated = 0
 let misplaced = 0
 let offset0 = 0
@@ -204,18 +208,28 @@ while state <= 1
     let tread = tend - 0.2n
     meas tran eread find v(edge) at=$&tread > /dev/null
     let missing = missing + (tclk lt 0) + (tref lt 0) + (eread lt -0.5)
-    let undecided = undecided + (abs(eread - half) lt half/2)
     let dt = tref - tclk
-    if eread gt half
+    * a read still unresolved at the end of the run is metastable, so the flip is at this skew
+    if abs(eread - half) lt half/2
+      let metastable = metastable + 1
+      echo "state $&state: read at skew $&skew_now unresolved at the end of the run, flip taken there"
       let low = skew_now
-      let dt_low = dt
-    else
       let high = skew_now
+      let dt_low = dt
       let dt_high = dt
+      let step = steps
+    else
+      if eread gt half
+        let low = skew_now
+        let dt_low = dt
+      else
+        let high = skew_now
+        let dt_high = dt
+      end
+      let step = step + 1
     end
     let tclk_ns = tclk*1e9
     destroy all
-    let step = step + 1
   end
 
   * offset at the phases' 50 % crossings, midway between the last late and early reads
@@ -286,7 +300,7 @@ let offset_state0_ps = offset0*1e12
 let offset_state1_ps = offset1*1e12
 let offset_unchopped_ps = offset0*1e12
 let offset_chopped_ps = (offset0 + offset1)/2*1e12
-echo "measures missing $&missing and $&hold_missing, undecided reads $&undecided, brackets widened $&saturated, chop states misplaced $&misplaced"
+echo "measures missing $&missing and $&hold_missing, undecided bracket ends $&undecided, metastable reads $&metastable, brackets widened $&saturated, chop states misplaced $&misplaced"
 echo "sense: EDGE high when the sampled phase rose before the clock"
 if missing eq 0
   echo "decision_time_ps = $&tdec_near_ps"

@@ -29,19 +29,27 @@ xu7 tp6 tn6 tp7 tn7 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LC
 * U8 holds the lock and is always clocked
 xu8 tp7 tn7 tp8 tn8 PH0 VDDA LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV8 LR LRB PH8 EDGE8 VDDA VSS bugtick_unit
 
-* local complement of ph0 for U4, minimum so that ph0 carries little more than a sampler input
-xph0bp ph0b PH0 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph0bn ph0b PH0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* local complement of ph0 for U4, as the chopper's input inverter
+xph0bp ph0b PH0 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xph0bn ph0b PH0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.65 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* phases that no sampler takes carry a dummy sampler input, as ph0 carries U8's
-xload1 PH1 VDDA VSS bugtick_smpload
-xload2 PH2 VDDA VSS bugtick_smpload
-xload3 PH3 VDDA VSS bugtick_smpload
-xload4 PH4 VDDA VSS bugtick_smpload
-xload5 PH5 VDDA VSS bugtick_smpload
-xload6 PH6 VDDA VSS bugtick_smpload
-xload7 PH7 VDDA VSS bugtick_smpload
-xload8 PH8 VDDA VSS bugtick_smpload
+* ph0 carries U8's chopper and the complement for U4, so every other phase carries two dummies
+xload1a PH1 VDDA VSS bugtick_smpload
+xload1b PH1 VDDA VSS bugtick_smpload
+xload2a PH2 VDDA VSS bugtick_smpload
+xload2b PH2 VDDA VSS bugtick_smpload
+xload3a PH3 VDDA VSS bugtick_smpload
+xload3b PH3 VDDA VSS bugtick_smpload
+xload4a PH4 VDDA VSS bugtick_smpload
+xload4b PH4 VDDA VSS bugtick_smpload
+xload5a PH5 VDDA VSS bugtick_smpload
+xload5b PH5 VDDA VSS bugtick_smpload
+xload6a PH6 VDDA VSS bugtick_smpload
+xload6b PH6 VDDA VSS bugtick_smpload
+xload7a PH7 VDDA VSS bugtick_smpload
+xload7b PH7 VDDA VSS bugtick_smpload
+xload8a PH8 VDDA VSS bugtick_smpload
+xload8b PH8 VDDA VSS bugtick_smpload
 
 * terminator, so that tap 8 sees a next cell
 xterm tp8 tn8 VDDA VSS bugtick_term

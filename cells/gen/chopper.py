@@ -4,17 +4,19 @@ from sheet import dev, pins, finish
 pins([('ipin','PH'),('ipin','SMP'),('opin','INP'),('opin','INN'),('opin','S'),('opin','SB'),
       ('iopin','VDDA'),('iopin','VSS')])
 
-# local complement of the sampled phase
-dev('pfet','MDP',0,0,0.84,0.3,1,'smpb','SMP','VDDA','VDDA','twice the nfet, so the complement crosses the sampled phase near mid-supply')
-dev('nfet','MDN',0,150,0.42,0.3,1,'smpb','SMP','VSS','VSS','L 0.3 for a little matching at small load')
+# sampled phase through two inverters, which delay it to match the sampler's late sampling instant
+dev('pfet','MIP',-300,0,0.84,0.15,1,'smpb','SMP','VDDA','VDDA','twice the nfet, so the two inverted copies cross near mid-supply')
+dev('nfet','MIN',-300,150,0.42,0.65,1,'smpb','SMP','VSS','VSS','long, so its falling edge delays the sampled phase by the sampler'"'"'s late sampling instant')
+dev('pfet','MDP',0,0,0.84,0.3,1,'smpd','smpb','VDDA','VDDA','twice the nfet, as MIP')
+dev('nfet','MDN',0,150,0.42,0.3,1,'smpd','smpb','VSS','VSS','L 0.3 for a little matching at small load')
 
-# swap: state 0 passes SMP to INP, state 1 to INN
-dev('nfet','MA0N',300,0,0.42,0.15,1,'INP','SB','SMP','VSS','minimum switches, fully on for rail-to-rail phases')
-dev('pfet','MA0P',300,150,0.42,0.15,1,'INP','S','SMP','VDDA','as MA0N')
+# swap: state 0 passes the delayed phase to INP, state 1 to INN
+dev('nfet','MA0N',300,0,0.42,0.15,1,'INP','SB','smpd','VSS','minimum switches, fully on for rail-to-rail phases')
+dev('pfet','MA0P',300,150,0.42,0.15,1,'INP','S','smpd','VDDA','as MA0N')
 dev('nfet','MB0N',300,300,0.42,0.15,1,'INN','SB','smpb','VSS','as MA0N')
 dev('pfet','MB0P',300,450,0.42,0.15,1,'INN','S','smpb','VDDA','as MA0N')
-dev('nfet','MA1N',600,0,0.42,0.15,1,'INN','S','SMP','VSS','as MA0N')
-dev('pfet','MA1P',600,150,0.42,0.15,1,'INN','SB','SMP','VDDA','as MA0N')
+dev('nfet','MA1N',600,0,0.42,0.15,1,'INN','S','smpd','VSS','as MA0N')
+dev('pfet','MA1P',600,150,0.42,0.15,1,'INN','SB','smpd','VDDA','as MA0N')
 dev('nfet','MB1N',600,300,0.42,0.15,1,'INP','S','smpb','VSS','as MA0N')
 dev('pfet','MB1P',600,450,0.42,0.15,1,'INP','SB','smpb','VDDA','as MA0N')
 

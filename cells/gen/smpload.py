@@ -3,16 +3,11 @@ from sheet import dev, pins, finish
 
 pins([('ipin','SMP'),('iopin','VDDA'),('iopin','VSS')])
 
-# as the chopper's complement inverter
-dev('pfet','MDP',0,0,0.84,0.3,1,'smpb','SMP','VDDA','VDDA','as MDP of the chopper, so an unsampled phase carries the same load')
-dev('nfet','MDN',0,150,0.42,0.3,1,'smpb','SMP','VSS','VSS','as MDN of the chopper')
+# as the chopper's input inverter or the local complement of ph0
+dev('pfet','MLP',0,0,0.84,0.15,1,'load','SMP','VDDA','VDDA','as MIP of the chopper, so an unsampled phase carries the same load')
+dev('nfet','MLN',0,150,0.42,0.65,1,'load','SMP','VSS','VSS','as MIN of the chopper')
 
-# one swap gate on, one off, as in either chop state
-dev('nfet','MA0N',300,0,0.42,0.15,1,'inp','VDDA','SMP','VSS','as MA0N of the chopper, held on')
-dev('pfet','MA0P',300,150,0.42,0.15,1,'inp','VSS','SMP','VDDA','as MA0P of the chopper, held on')
-dev('nfet','MA1N',600,0,0.42,0.15,1,'inn','VSS','SMP','VSS','as MA1N of the chopper, held off')
-dev('pfet','MA1P',600,150,0.42,0.15,1,'inn','VDDA','SMP','VDDA','as MA1P of the chopper, held off')
-
-# sampler input gate behind the open switch
-dev('nfet','MIN',900,0,0.42,0.15,1,'VSS','inp','VSS','VSS','as MINP of the sampler')
+# the next inverter's gate, as that inverter drives
+dev('pfet','MNP',300,0,0.84,0.3,1,'next','load','VDDA','VDDA','as MDP of the chopper')
+dev('nfet','MNN',300,150,0.42,0.3,1,'next','load','VSS','VSS','as MDN of the chopper')
 finish('smpload.py')

@@ -78,20 +78,22 @@ The taps bench on the present cells (`signoff sim` with the taps bench at tt, on
 
 ### Edge detector
 
-Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its local complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low) without a gate in any clock path. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a minimum local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell. Phases that no sampler takes carry a dummy sampler input (`bugtick_smpload`).
+Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low) without a gate in any clock path. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell.
 
-The edge bench (`benches/edge.sp`) makes the two phases with two delay cells and tap buffers loaded as in the array, and searches the skew between them at which the decision flips, to 2 ps in each chop state, with a 10 ps step limit. The offset is the time from the clocking phase's 50 % crossing to the sampled phase's at the flip. The figures below come from the schematic (`signoff sim signoff/bugtick.toml edge`, 2026-12-23, with the 30-sample sigmas from the CI run of 2026-12-24).
+The sampler decides some time after its clock crosses mid-supply, so on its own it reads a phase that rose up to about 60 ps after its clock as early (59 ps at tt and 104 ps at ss_hot, nominal), and U8 would lock the line that much short of T, all of it in interval 8. The chopper therefore takes the sampled phase through two inverters before its swap, the first with a long nfet (L 0.65 um), which delay the sampled crossing by about as much as the sampler's late decision and track it over the corners. Every phase carries two loads of that inverter: ph0 carries U8's chopper and the local inverter for U4, which is built the same way, and every other phase carries two dummies (`bugtick_smpload`).
+
+The edge bench (`benches/edge.sp`) makes the two phases with two delay cells and tap buffers loaded as in the array, and searches the skew between them at which the decision flips, to 2 ps in each chop state, with a 10 ps step limit. A search read that is still unresolved at the end of its run is metastable, and the flip is taken at its skew. The offset is the time from the clocking phase's 50 % crossing to the sampled phase's at the flip, so a positive offset shortens the locked total delay. The figures below come from the schematic (`signoff sim signoff/bugtick.toml edge --corner C --samples 0`, and `--corner tt` for the 30 samples, 2026-12-24).
 
 | Corner | Samples | Chopped offset | Before chopping | Decision 100 ps from the flip |
 |---|---|---|---|---|
-| tt | 30 with mismatch | sigma 7.48 ps | sigma 10.4 ps | |
-| tt | nominal | 58.8 ps | 59.8 ps | 454 ps |
-| ss_cold | nominal | 88.6 ps | 89.6 ps | 759 ps |
-| ss_hot | nominal | 104.3 ps | 106.3 ps | 797 ps |
-| ff_cold | nominal | 36.8 ps | 36.9 ps | 305 ps |
-| ff_hot | nominal | 54.4 ps | 55.8 ps | 327 ps |
+| tt | 30 with mismatch | sigma 9.12 ps (-37.5 to 6.9 ps) | sigma 12.7 ps | 618 to 704 ps |
+| tt | nominal | -12.6 ps | -11.6 ps | 672 ps |
+| ss_cold | nominal | 20.1 ps | 20.1 ps | 1112 ps |
+| ss_hot | nominal | 11.1 ps | 15.2 ps | 1162 ps |
+| ff_cold | nominal | -17.7 ps | -17.7 ps | 415 ps |
+| ff_hot | nominal | -17.5 ps | -16.5 ps | 463 ps |
 
-The nominal offset is systematic: it lengthens the locked total delay by that much, about 0.07 % to 0.13 % of T at the fast rate, and lands in interval 8. It is not compensated yet (`signoff/pending`). EDGE read a quarter and three quarters of a period after a decision agreed in both chop states at every corner.
+Before the delay on the sampled phase, the same bench gave 7.48 ps and 10.4 ps sigma over 30 samples at tt (CI run of 2026-12-24), and a nominal chopped offset of 58.8 ps at tt, 88.6 ps at ss_cold, 104.3 ps at ss_hot, 36.8 ps at ff_cold and 54.4 ps at ff_hot. The delay adds about 2 ps of sigma and leaves at most 20.1 ps of systematic offset at any corner, within the 25 ps of the lock budget. EDGE read a quarter and three quarters of a period after a decision agreed in both chop states at every corner.
 
 ### Line model
 
@@ -125,11 +127,13 @@ The model figures come from the model bench on the schematic at tt (`signoff sim
 The cells differ from the plan in a few places, each with a note under `doc/failures/`:
 
 - The delay cell's nodes carry about 230 fF at lock, not 120 fF, because the tap wire (still the first circuit's 35 fF with its matching routes) and the fine bank's off state alone come to about 95 fF. The line therefore draws about 25 uW a cell at tt, and the whole circuit drew 283 uW in its wake run at tt, over the 200 uW limit (power_analog stays pending). Every unit's chop toggle runs on its phase, whether or not its sampler is enabled.
-- The sampler's nominal offset (37 to 104 ps over the corners) is not compensated, so it lengthens the locked total delay by that much.
+- The sampler's nominal offset is compensated by a delay of two inverters on the sampled phase inside the chopper, which leaves -17.7 to 20.1 ps over the corners (edge bench, nominal, schematic).
 - The fine units keep about 0.74 of their step when off, and R (a coarse step in fine units) is about 5.5, not 8. The fine bank therefore spans about 11 coarse steps.
 - The controller runs its coarse searches with F at 224, 32 units below mid-scale, so the fine search ends near the middle of its range.
 - The controller's intercepts are 41 codes at the fast rate and 100 at the slow rate, from the range bench at tt.
 - The wake reset block gates its clock with NOR(CLK, PD) rather than a plain AND, so PD falling while CLK is high makes no extra edge.
+
+The transistor-level leaf cells that are made by a script (delay cell, terminator, code driver, sampler, chopper and sampled-phase dummy) are written by `cells/gen/*.py` into `cells/*.sch` (`make sheets`). Each device carries the reason for its size, port nets are labelled, and every inner net is drawn as wires from each terminal to a named bus of that net below the devices.
 
 The review of the plan and the test that covers each finding are in `doc/design_review.rst`.
 
@@ -167,6 +171,12 @@ Run the tests:
 
 ```
 make test
+```
+
+Run the wake bench at tt over three mismatch draws (outside CI, about 60 CPU minutes), whose figures are recorded in `doc/crossings.md`:
+
+```
+make wake-mismatch
 ```
 
 CI (`.ci/run`) builds the netlists and the logic from source, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.

@@ -23,3 +23,6 @@ Not found. Sampling near the crossing did not reduce the spread, and chopping re
 
 ## Next
 Measure the residual with the ideal-sampler split used for attempt 2 on a few seeds before another comparator change, and separate the switches, the pairs and the timing of the decision. The chop correction at the latch's inputs and the toggle on the falling edge of the phase are not in this attempt.
+
+## Conclusion
+The ramp comparator was given up after this attempt. At its decision the inputs move by about 0.5 V/ns and reach the pairs through switches that are barely on, so a millivolt of offset or of switch settling is several picoseconds, and no sizing of that comparator can reach 20 ps. The detector now samples a sharp phase with a StrongARM clocked straight by its own phase (attempt 4), and the CI run of the samplers measured 7.48 ps sigma after chopping and 10.4 ps before, over 30 samples at tt on the schematic.
