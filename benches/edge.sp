@@ -93,9 +93,10 @@ xclamp edge 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218
 .control
 set num_threads=1
 
-* bracket half-width and halvings: 512 ps / 2^8 = 2 ps
-let width = 256e-12
-let steps = 8
+* bracket half-width and halvings: 128 ps / 2^6 = 2 ps. The compensated offset lies within
+* about 40 ps of zero over mismatch, and a saturated bracket widens by four.
+let width = 64e-12
+let steps = 6
 let widest = 8e-9
 
 let missing = 0
