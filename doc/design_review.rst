@@ -161,7 +161,7 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - A search step waited one cycle more than its decision needs, about 27 cycles (2.2 us at the fast rate) over a wake.
      - low
      - The state registers take the decision two cycles after the code changes and apply the next code there.
-     - Icarus lock tests and the wake bench at every corner, to come with the revised controller.
+     - Icarus lock tests and the wake bench at every corner, present.
    * - R31
      - With a light coupling, tap 0 and tap 8 crossed at 0.769 V and 0.704 V at ss_cold, where the nfet pair's transconductance is 29 and 10 uS, so a comparator that weighs its pairs by common mode balanced about 200 ps off.
      - high
@@ -196,7 +196,7 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - Three comparators that compared the slow ramps of two taps gave a chopped offset sigma of about 84 ps, 118.5 ps and 133.7 ps against 20 ps, because at the decision the ramps move by about 0.5 V/ns through swap switches that are barely on.
      - high
      - Each detector is a StrongARM sampler clocked straight by its own phase, sampling a sharp phase through the chopper: U8 samples ph0 one period later, U4 the complement of ph0, the statistics units the buffered REF. The ramp nodes lose the detector inputs and the dummy pairs.
-     - Edge bench rows ``edge_offset`` and ``edge_offset_unchopped``, 30 samples at tt, the offset taken at the two phases' 50 % crossings, present. Wake bench lock rows at every corner, present. Wake at tt with three mismatch seeds, to come.
+     - Edge bench rows ``edge_offset`` and ``edge_offset_unchopped``, 30 samples at tt, the offset taken at the two phases' 50 % crossings, present. Wake bench lock rows at every corner, present. Wake at tt with three mismatch draws (``make wake-mismatch``), recorded in ``doc/crossings.md``, present.
    * - R38
      - The first circuit's tap buffer put 86 ps sigma between the P/N crossing and PH, about 1.2 % of a tap an interval from the buffers alone.
      - high
@@ -205,13 +205,13 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
    * - R39
      - U4's and U8's samplers each loaded ph0, so ph0 ran late against the other phases and intervals 1 and 8 moved by the same amount with opposite signs.
      - medium
-     - Every phase carries one sampler input or a dummy of it (ph0 carries U8's, ph1 to ph8 a dummy), and U4 takes ph0 through a minimum local inverter.
+     - Every phase carries two loads of the chopper's input inverter: ph0 carries U8's chopper and U4's local inverter, built the same way, and ph1 to ph8 two dummies.
      - Systematic interval row at every corner, to come. Taps bench, present.
    * - R40
      - Within 2 ps of its flip point the sampler took up to about 11 ns to decide, and its output latch shifted the flip by about 7 ps towards its previous decision.
      - medium
      - The controller takes EDGE at least 0.4 of a period after the decision, and chopping cancels the latch's memory.
-     - Edge bench prints the decision time of a read 100 ps from the flip and counts undecided reads, present. Logic bench with EDGE unknown for a window after each decision, to come.
+     - Edge bench prints the decision time of a read 100 ps from the flip, and takes a search read still unresolved at the end of its run as the flip, present. Icarus lock tests with EDGE unknown for 1 ns after each decision, which fail on any read of an unknown EDGE, present. The same on the logic bench around the model, to come.
    * - R41
      - CI took 79.5, 117 and 122 minutes for the same work, and the two ff slow-rate wake runs started about 45 minutes in and ended it.
      - high
@@ -231,7 +231,7 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - The sampler's systematic offset lengthens the locked total delay and lands in interval 8, about -0.46 % of a tap at tt.
      - medium
      - The offset is compensated to within 25 ps, and the systematic interval row is judged at the controller's locked code.
-     - Edge bench prints the systematic offset (nominal run), present. Compensation and systematic interval row, to come.
+     - Edge bench prints the systematic offset at every corner (nominal runs), with the compensation (two inverters on the sampled phase in the chopper), present. Systematic interval row, to come.
    * - R45
      - A clock gate shared by every unit would sit in U8's clock path and add roughly 100 to 200 ps to the systematic offset.
      - medium
