@@ -25,12 +25,16 @@ GENERATED := delay term codedrv strongarm chopper smpload
 sheets:
 	for name in $(GENERATED); do python3 cells/gen/$$name.py > cells/bugtick_$$name.sch; done
 
-# Compile the logic for d_cosim
-logic: $(BUILD)/logic/bugtick_logic.vvp
+# Compile the logic for d_cosim, alone and inside the wake bench's frame source
+logic: $(BUILD)/logic/bugtick_logic.vvp $(BUILD)/logic/bugtick_wake_frames.vvp
 
 $(BUILD)/logic/bugtick_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s bugtick_logic $(RTL)
+
+$(BUILD)/logic/bugtick_wake_frames.vvp: $(RTL) benches/bugtick_wake_frames.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s bugtick_wake_frames $(RTL) benches/bugtick_wake_frames.sv
 
 # Install the Python packages that the measurements and tests import
 deps:

@@ -10,9 +10,16 @@ TAP0 = ("v(xdut.xarray.tp0)", "v(xdut.xarray.tn0)")
 TAP8 = ("v(xdut.xarray.tp8)", "v(xdut.xarray.tn8)")
 PHASE0 = "v(xdut.ph0)"
 PHASE8 = "v(xdut.ph8)"
-CODE = ("v(code2)", "v(code1)", "v(code0)")
+THERM = tuple("v(xdut.t%d)" % bit for bit in range(7))
 FILL_CYCLES = 8
 LOCK_LIMIT_PCT = 0.25
+
+# Frames of the bench's top, two cycles each from the first rising CLK after LOCK
+FRAME_CODES = (0, 1, 2, 3, 4, 5, 6, 7, 0, 4, 0, 7)
+FRAME_CYCLES = 2
+
+# The last frame's pulse ends within a cycle and a half of the frame's end
+FRAMES_END_CYCLES = FRAME_CYCLES * len(FRAME_CODES) + 1.5
 
 
 class MeasureError(Exception):
@@ -103,7 +110,7 @@ def pair_delays(time, tap0, tap8, after, period):
 
 
 def measure(signals):
-    for name in TAP0 + TAP8 + (PHASE0, PHASE8, "v(pwm)", "v(lock)", "v(pd)", "v(start)", "v(clk)", "i(vvdd)") + CODE:
+    for name in TAP0 + TAP8 + (PHASE0, PHASE8, "v(pwm)", "v(lock)", "v(pd)", "v(clk)", "i(vvdd)") + THERM:
         if name not in signals:
             raise MeasureError("the transient has no %s" % name)
     time = signals.get("time")
@@ -162,31 +169,40 @@ def measure(signals):
     slope0 = float(np.mean(slopes_at(time, tap0, t0_locked))) * 1e-9
     slope8 = float(np.mean(slopes_at(time, tap8, t8_locked))) * 1e-9
 
-    # Frames after LOCK: code at each START, and the PWM pulse that follows it
-    start_rise = crossings(time, signals["v(start)"], half)
-    start_fall = crossings(time, signals["v(start)"], half, rising=False)
-    start_rise = start_rise[start_rise > t_lock]
-    if len(start_rise) == 0:
-        raise MeasureError("no START after LOCK")
-    first_start = float(start_rise[0])
-    codes = []
-    for rise in start_rise:
-        later = start_fall[start_fall > rise]
-        if len(later) == 0:
-            raise MeasureError("a START never fell")
-        index = min(np.searchsorted(time, later[0] - 1e-9), len(time) - 1)
-        codes.append(sum(1 << bit for bit, name in enumerate(reversed(CODE)) if signals[name][index] > half))
+    # Frames from the first rising CLK after LOCK, each checked by the code that THERM carries
+    # in its second cycle, and the run long enough for the last one
+    later_edges = clock_edges[clock_edges > t_lock]
+    if len(later_edges) == 0:
+        raise MeasureError("no CLK edge after LOCK")
+    first_frame = float(later_edges[0])
+    frames_end = first_frame + FRAMES_END_CYCLES * period
+    if time[-1] < frames_end:
+        raise MeasureError("the run ended at %.3f us, before the last frame's end at %.3f us"
+                           % (time[-1] * 1e6, frames_end * 1e6))
+    codes = list(FRAME_CODES)
+    for frame, code in enumerate(codes):
+        read = first_frame + (FRAME_CYCLES * frame + 2) * period
+        index = min(np.searchsorted(time, read), len(time) - 1)
+        therm = sum(1 for name in THERM if signals[name][index] > half)
+        if therm != code:
+            raise MeasureError("frame %d carries code %d in THERM, expected %d" % (frame + 1, therm, code))
+
+    # PWM pulse of each frame, rising in the cycle after its START
     pwm = signals["v(pwm)"]
     pwm_rise = crossings(time, pwm, half)
     pwm_fall = crossings(time, pwm, half, rising=False)
-    pwm_rise = pwm_rise[pwm_rise > first_start]
+    pwm_rise = pwm_rise[pwm_rise > first_frame]
+    if len(pwm_rise) != len(codes):
+        raise MeasureError("%d PWM pulses after the first frame, expected %d" % (len(pwm_rise), len(codes)))
     widths = []
-    for rise in pwm_rise:
+    for frame, rise in enumerate(pwm_rise):
+        opens = first_frame + (FRAME_CYCLES * frame + 1) * period
         later = pwm_fall[pwm_fall > rise]
-        if len(later):
-            widths.append(later[0] - rise)
-    if len(widths) != len(codes) or len(codes) < 2:
-        raise MeasureError("%d PWM pulses after the first START, expected %d" % (len(widths), len(codes)))
+        if not opens <= rise < opens + period:
+            raise MeasureError("frame %d has no PWM pulse rising in its second cycle" % (frame + 1))
+        if len(later) == 0:
+            raise MeasureError("the PWM pulse of frame %d never fell" % (frame + 1))
+        widths.append(later[0] - rise)
 
     # Step between consecutive frames against its code difference, in % of a tap
     tap = period / 8
@@ -196,7 +212,7 @@ def measure(signals):
     step_error_max = float(np.max(np.abs(step_errors)))
 
     # Supply power over the frames
-    window = (time >= first_start) & (time <= pwm_fall[pwm_fall > first_start][-1])
+    window = (time >= first_frame) & (time <= pwm_fall[pwm_fall > first_frame][-1])
     if np.count_nonzero(window) < 10:
         raise MeasureError("the frame window holds too few points")
     current = -signals["i(vvdd)"][window]
@@ -204,8 +220,8 @@ def measure(signals):
     charge = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time[window])))
     power = vdd * charge / span * 1e6
 
-    # Highest PWM level from PD falling to the first START
-    early = (time >= t_pd) & (time <= first_start)
+    # Highest PWM level from PD falling to the first frame
+    early = (time >= t_pd) & (time <= first_frame)
     pwm_early = float(np.max(pwm[early]))
 
     figures = {

@@ -156,7 +156,7 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - The last CI run took 112.6 of its 120 minutes, 486 CPU minutes of which were the ten wake runs, so the drawn array and the model could not be added.
      - high
      - Frames start at LOCK, a search step takes two cycles, the taps bench runs the fewest cycles that time eight intervals, and the model runs inside the wake bench's runs.
-     - CI time and each bench's CPU time in the README, present. The shorter wake and taps benches, to come.
+     - CI time and each bench's CPU time in the README, present. Wake bench frames from the first cycle after LOCK, present. The shorter taps bench, to come.
    * - R30
      - A search step waited one cycle more than its decision needs, about 27 cycles (2.2 us at the fast rate) over a wake.
      - low

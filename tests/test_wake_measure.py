@@ -40,8 +40,9 @@ SEARCH_CYCLES = 12
 
 
 def synthetic(delay_errors=None, step_offsets=None, lock_time=2e-6, frames=None, pwm_glitch=0.0,
-              phase8_lag=0.0):
-    """A transient with lock at lock_time, total delays T*(1+error) and back-to-back two-cycle frames."""
+              phase8_lag=0.0, frames_after_lock=0):
+    """A transient with lock at lock_time, total delays T*(1+error) and back-to-back two-cycle frames
+    from the first CLK edge after LOCK, or frames_after_lock cycles later."""
     codes = FRAME_CODES if frames is None else frames
     cycles = 70
     time = np.arange(0, cycles * PERIOD, STEP)
@@ -68,24 +69,19 @@ def synthetic(delay_errors=None, step_offsets=None, lock_time=2e-6, frames=None,
     signals["v(xdut.ph0)"] = ramp(time, tap0_times + 150e-12, 250e-12, 0, VDD)
     signals["v(xdut.ph8)"] = ramp(time, tap8_times + 150e-12 + phase8_lag, 250e-12, 0, VDD)
 
-    # frames: START and CODE for one cycle, the pulse rises at ph0 of the next cycle
-    # and falls CODE taps into the cycle after
+    # frames: START in the first cycle, then THERM loaded and the pulse rising at ph0 of the
+    # next, falling CODE taps into the cycle after
     offsets = np.zeros(len(codes)) if step_offsets is None else np.asarray(step_offsets)
-    first = int(np.ceil((lock_time + 16 * PERIOD) / PERIOD))
-    starts, spans = [], []
-    code_spans = {0: [], 1: [], 2: []}
+    first = int(np.nonzero(clock_edges > lock_time)[0][0]) + frames_after_lock
+    therm_code = np.zeros_like(time)
+    spans = []
     for frame, code in enumerate(codes):
-        cycle = first + 2 * frame
-        launch = (clock_edges[cycle - 1] + 1e-9, clock_edges[cycle] + 1e-9)
-        starts.append(launch)
-        for bit in range(3):
-            if code >> bit & 1:
-                code_spans[bit].append(launch)
+        cycle = first + 2 * frame + 1
+        therm_code[time >= clock_edges[cycle] + 150e-12] = code
         rise = tap0_times[cycle]
         spans.append((rise, rise + PERIOD + code * TAP + offsets[frame]))
-    signals["v(start)"] = pulses(time, starts)
-    for bit in range(3):
-        signals["v(code%d)" % bit] = pulses(time, code_spans[bit])
+    for bit in range(7):
+        signals["v(xdut.t%d)" % bit] = VDD * (therm_code > bit)
     signals["v(pwm)"] = pulses(time, spans) + pwm_glitch * (time > 300e-9) * (time < 310e-9)
     signals["i(vvdd)"] = np.full_like(time, -50e-6)
     return signals
@@ -199,6 +195,56 @@ def test_no_lock_fails(tmp_path):
     signals["v(lock)"] = np.zeros_like(signals["time"])
     write_raw(tmp_path / "wake.raw", signals)
     with pytest.raises(wake_measure.MeasureError):
+        wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+
+
+def test_frames_follow_a_later_lock(tmp_path):
+    print("synthetic lock at 3.1 us, frames from the next CLK edge")
+    write_raw(tmp_path / "wake.raw", synthetic(lock_time=3.1e-6))
+    figures = wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+    assert figures["lock_rise_us"] == pytest.approx(2.9, abs=0.001)
+    assert figures["frames"] == len(FRAME_CODES)
+    assert figures["step_error_max_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_frames_at_a_fixed_cycle_fail(tmp_path):
+    print("frames sixteen cycles after LOCK, as from a fixed cycle, must not be read")
+    write_raw(tmp_path / "wake.raw", synthetic(frames_after_lock=16))
+    with pytest.raises(wake_measure.MeasureError, match="THERM"):
+        wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+
+
+def test_wrong_code_fails(tmp_path):
+    print("frames 5 and 6 swapped: THERM carries a code the frame does not expect")
+    codes = list(FRAME_CODES)
+    codes[5], codes[6] = codes[6], codes[5]
+    write_raw(tmp_path / "wake.raw", synthetic(frames=codes))
+    with pytest.raises(wake_measure.MeasureError, match="frame 6 carries code 6"):
+        wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+
+
+def test_run_ended_early_fails(tmp_path):
+    print("a run stopped in the last frame")
+    signals = synthetic()
+    first = PERIOD / 4 + 25 * PERIOD
+    kept = signals["time"] < first + 24 * PERIOD
+    write_raw(tmp_path / "wake.raw", {name: value[kept] for name, value in signals.items()})
+    with pytest.raises(wake_measure.MeasureError, match="ended"):
+        wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+
+
+def test_late_lock_fails(tmp_path):
+    print("LOCK too late for the frames to fit in the run")
+    write_raw(tmp_path / "wake.raw", synthetic(lock_time=4.0e-6, frames=FRAME_CODES[:8]))
+    with pytest.raises(wake_measure.MeasureError, match="ended"):
+        wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
+
+
+def test_missing_therm_fails(tmp_path):
+    signals = synthetic()
+    del signals["v(xdut.t3)"]
+    write_raw(tmp_path / "wake.raw", signals)
+    with pytest.raises(wake_measure.MeasureError, match="xdut.t3"):
         wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
 
 

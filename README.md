@@ -51,7 +51,9 @@ The power-down current of the whole IP is the leakage row plus the wake reset bl
 
 ### Whole circuit
 
-The whole circuit (1,765 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks and tracks, and from cycle 75 it runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. The frames start eight cycles after the latest LOCK of the logic bench's sweeps, because ngspice can run only one Icarus co-simulation, which the controller takes. The figures below are from the schematic, printed by the CI run of 2026-12-24 on a clean clone (`.ci/run`, `signoff run signoff/bugtick.toml`); `signoff sim signoff/bugtick.toml wake --corner tt` gave the same tt figures.
+The whole circuit (1,765 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks and tracks, and from the first cycle after LOCK it runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. ngspice can run only one Icarus co-simulation, so the frames come from a bench-only top around the product logic in that co-simulation (`benches/bugtick_wake_frames.sv`). It samples LOCK on rising CLK as the sequencer samples START, and the START, MATCH and CODE pins are tied low. The deck pauses the transient when LOCK rises and ends it 27 cycles later, about a cycle after the last frame's pulse. Without LOCK the run ends at cycle 102 and the measurement fails. The measurement finds the frames from the first rising CLK after LOCK, reads each frame's code from THERM, and fails if a frame or its pulse is missing or the run ended before the last frame.
+
+The figures below are from the schematic, printed by the CI run of 2026-12-24 on a clean clone (`.ci/run`, `signoff run signoff/bugtick.toml`), when the frames still started at cycle 75. `signoff sim signoff/bugtick.toml wake --corner tt` gave the same tt figures then.
 
 | Corner | Rate | wake_us (cycles) | lock_error_pct | step_error_max_pct | power_uw | PWM before START | tap 0 / tap 8 slope (V/ns) |
 |---|---|---|---|---|---|---|---|
@@ -67,6 +69,13 @@ The whole circuit (1,765 MOSFETs with the controller and sequencer in d_cosim) r
 | ff_hot | slow | 9.61 (59.0) | -0.093 | 0.64 | 455.0 | 0.032 V | 0.145 / 0.147 |
 
 wake_us runs from PD falling to LOCK, and every later cycle is within 0.25 % of T. lock_error_pct is the worst cycle from LOCK to the end, timed from ph0 to ph8 at half the supply, where U8 locks the line and the mux reads it. step_error_max_pct is the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 230 fF each and every unit's chop toggle runs, stopped sampler or not. With the sampler's decision taken two cycles after its code, the fast-rate wake meets the 6 us stretch at every corner.
+
+With the frames started at LOCK, `signoff sim signoff/bugtick.toml wake --corner tt` gave the figures below (schematic, 2026-12-24). A run is the same as before up to the first frame, so the wake figures are unchanged. From there the frames change both the circuit's activity and the simulator's time steps, and each cycle's error moved by up to about 0.06 % of T, which moved lock_error_pct, step_error_max_pct and power_uw. lock_error_pct now covers the 27 cycles after LOCK instead of every cycle to cycle 102. At the fast rate the worst cycle falls in a frame in both versions (-0.114 % before, -0.137 % now in the last frame).
+
+| Corner | Rate | wake_us (cycles) | lock_error_pct | step_error_max_pct | power_uw | PWM before the first frame | tap 0 / tap 8 slope (V/ns) |
+|---|---|---|---|---|---|---|---|
+| tt | fast | 4.70 (57.8) | -0.137 | 1.19 | 282.5 | 0.026 V | 0.228 / 0.229 |
+| tt | slow | 9.93 (61.0) | -0.060 | 0.61 | 270.5 | 0.026 V | 0.117 / 0.118 |
 
 The whole-circuit bench resolves a detector decision only as finely as its time step allows. The edge bench, run once at tt without mismatch under the wake deck's settings (KLU, reltol 1.5e-3, a 250 ps step limit) instead of its own (a 10 ps limit), moved the flip point by about 20 ps in both chop states, from 59.8 ps to 79.8 ps (schematic, `signoff sim` with a copy of the edge deck that carries the wake deck's options, 2026-12-23). Every U8 decision in the wake bench therefore carries about 20 ps of numerical error, against a lock limit of 203 ps at the fast rate. The first comparator, which compared two ramps, had moved by up to 110 ps under the same settings.
 
@@ -147,9 +156,9 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 | leakage | whole circuit in power-down for 3 us | 1 | about 35 s |
 | logic | Icarus reset, lock and sequencer tests | 1, and 1 more for the planted sequencer fault | about 10 s |
 | flow | controller through the OpenROAD flow | 1 | about 4 min |
-| wake | whole circuit, 102 cycles at either rate | 10 | 18 to 26 min fast, 29 to 36 min slow (ff slowest) |
+| wake | whole circuit from PD to 27 cycles after LOCK, at most 102 cycles | 10 | 18 to 26 min fast, 29 to 36 min slow (ff slowest), with the frames at cycle 75 |
 
-The wake bench sets the CI time. Its runs are shorter than before in two ways: the search takes a decision two cycles after its code instead of three, so the line locks about 20 cycles sooner, and the frames start at cycle 75 instead of cycle 115. The whole circuit also lost about 490 MOSFETs with the samplers. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The specification's aim of 30 minutes is not met. The CI run of 2026-12-24 on a clean clone of the commit with the samplers and two-cycle steps, with an empty HOME and no other work on the machine, took 55.2 minutes of wall time and 419 CPU minutes, of which the ten wake runs took 263, and ended SIGNOFF OPEN. With the first detector and three-cycle search steps, CI on clean clones had taken 79.5, 117 and 122 minutes (528 to 679 CPU minutes). The wake times in the table are wall times of that CI run, with every core busy.
+The wake bench sets the CI time. Its runs are shorter than before in two ways: the search takes a decision two cycles after its code instead of three, so the line locks about 20 cycles sooner, and the frames start at cycle 75 instead of cycle 115. The frames now start at the first cycle after LOCK, which at tt shortens the simulated run from 8.32 to 7.10 us at the fast rate and from 16.48 to 14.53 us at the slow rate. On this machine, with other runs sharing its cores, the tt fast-rate run took 19.2 CPU minutes against 25.7 for the deck with the frames at cycle 75, and the tt slow-rate run 29.9 CPU minutes. The CPU times in the table and below are from CI with the frames at cycle 75. The whole circuit also lost about 490 MOSFETs with the samplers. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The specification's aim of 30 minutes is not met. The CI run of 2026-12-24 on a clean clone of the commit with the samplers and two-cycle steps, with an empty HOME and no other work on the machine, took 55.2 minutes of wall time and 419 CPU minutes, of which the ten wake runs took 263, and ended SIGNOFF OPEN. With the first detector and three-cycle search steps, CI on clean clones had taken 79.5, 117 and 122 minutes (528 to 679 CPU minutes). The wake times in the table are wall times of that CI run, with every core busy.
 
 ## Tools
 
