@@ -169,6 +169,13 @@ def measure(signals):
     slope0 = float(np.mean(slopes_at(time, tap0, t0_locked))) * 1e-9
     slope8 = float(np.mean(slopes_at(time, tap8, t8_locked))) * 1e-9
 
+    # Same total delay error at the ramps' P/N crossings, beside the phases' figure
+    ramp_t8, ramp_delays = pair_delays(time, tap0, tap8, t_pd + FILL_CYCLES * period, period)
+    ramp_locked = ramp_t8 > t_lock
+    if np.count_nonzero(ramp_locked) < 4:
+        raise MeasureError("fewer than four tap 8 ramp crossings after LOCK")
+    lock_error_ramps = signed_worst((ramp_delays[ramp_locked] - period) / period * 100)
+
     # Frames from the first rising CLK after LOCK, each checked by the code that THERM carries
     # in its second cycle, and the run long enough for the last one
     later_edges = clock_edges[clock_edges > t_lock]
@@ -229,6 +236,7 @@ def measure(signals):
         "lock_rise_us": (t_lock - t_pd) * 1e6,
         "wake_cycles": (t_ready - t_pd) / period,
         "lock_error_pct": lock_error,
+        "lock_error_ramps_pct": lock_error_ramps,
         "step_error_max_pct": step_error_max,
         "power_uw": power,
         "slope_tap0_v_per_ns": slope0,

@@ -106,6 +106,7 @@ def test_known_answers(tmp_path):
     assert figures["period_ns"] == pytest.approx(81.38, abs=0.01)
     assert figures["wake_us"] == pytest.approx(1.8, abs=0.001)
     assert figures["lock_error_pct"] == pytest.approx(0.1, abs=0.003)
+    assert figures["lock_error_ramps_pct"] == pytest.approx(0.1, abs=0.003)
     assert figures["step_error_max_pct"] == pytest.approx(0.0, abs=0.1)
     assert figures["power_uw"] == pytest.approx(90.0, rel=1e-3)
     assert figures["slope_tap0_v_per_ns"] == pytest.approx(1.2, rel=0.02)
@@ -116,6 +117,7 @@ def test_lock_is_timed_at_the_phases(tmp_path):
     write_raw(tmp_path / "wake.raw", synthetic(phase8_lag=PERIOD * 0.001))
     figures = wake_measure.measure(wake_measure.read_raw(tmp_path / "wake.raw"))
     assert figures["lock_error_pct"] == pytest.approx(0.1, abs=0.003)
+    assert figures["lock_error_ramps_pct"] == pytest.approx(0.0, abs=0.003)
 
 
 def test_short_line_is_negative(tmp_path):
