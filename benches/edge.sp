@@ -78,7 +78,7 @@ xloadb ph vdda 0 bugtick_smpload
 xloadsmp smp vdda 0 bugtick_smpload
 
 * unit's detector, enabled as in U8
-xchop ph smp sinp sinn s sb vdda 0 bugtick_chopper
+xchop ph smp vdda sinp sinn s sb vdda 0 bugtick_chopper
 xsamp ph vdda sinp sinn s sb edge vdda 0 bugtick_strongarm
 
 * EDGE load: route, controller input and power-down clamp

@@ -1,7 +1,7 @@
 # Chopper sheet
 from sheet import dev, pins, finish
 
-pins([('ipin','PH'),('ipin','SMP'),('opin','INP'),('opin','INN'),('opin','S'),('opin','SB'),
+pins([('ipin','PH'),('ipin','SMP'),('ipin','EN'),('opin','INP'),('opin','INN'),('opin','S'),('opin','SB'),
       ('iopin','VDDA'),('iopin','VSS')])
 
 # sampled phase through two inverters, which delay it to match the sampler's late sampling instant
@@ -20,9 +20,12 @@ dev('pfet','MA1P',600,150,0.42,0.15,1,'INN','SB','smpd','VDDA','as MA0N')
 dev('nfet','MB1N',600,300,0.42,0.15,1,'INP','S','smpb','VSS','as MA0N')
 dev('pfet','MB1P',600,450,0.42,0.15,1,'INP','SB','smpb','VDDA','as MA0N')
 
-# clock phases for the toggle, delayed by two inverters so the state turns over after the sampler's reset
+# clock phases for the toggle, delayed by two gates so the state turns over after the sampler's
+# reset; the first is a NAND with the sampler's enable, so a stopped unit's toggle stops too
 dev('pfet','MCIP',900,0,0.42,0.15,1,'phi','PH','VDDA','VDDA','minimum, the only toggle load on the phase')
-dev('nfet','MCIN',900,150,0.42,0.15,1,'phi','PH','VSS','VSS','as MCIP')
+dev('nfet','MCIN',900,150,0.42,0.15,1,'phi','PH','cstack','VSS','as MCIP')
+dev('pfet','MCEP',600,600,0.42,0.15,1,'phi','EN','VDDA','VDDA','as MCIP, holds the toggle while the unit is stopped')
+dev('nfet','MCEN',900,600,0.42,0.15,1,'cstack','EN','VSS','VSS','as MCIP')
 dev('pfet','MCDP',900,300,0.42,0.15,1,'phd','phi','VDDA','VDDA','as MCIP')
 dev('nfet','MCDN',900,450,0.42,0.15,1,'phd','phi','VSS','VSS','as MCIP')
 

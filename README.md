@@ -68,7 +68,7 @@ The figures below are from the schematic, printed by the CI run of 2026-12-24 on
 | ff_cold | slow | 9.61 (59.0) | 0.045 | 0.51 | 464.8 | 0.023 V | 0.160 / 0.160 |
 | ff_hot | slow | 9.61 (59.0) | -0.093 | 0.64 | 455.0 | 0.032 V | 0.145 / 0.147 |
 
-wake_us runs from PD falling to LOCK, and every later cycle is within 0.25 % of T. lock_error_pct is the worst cycle from LOCK to the end, timed from ph0 to ph8 at half the supply, where U8 locks the line and the mux reads it. step_error_max_pct is the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 230 fF each and every unit's chop toggle runs, stopped sampler or not. With the sampler's decision taken two cycles after its code, the fast-rate wake meets the 6 us stretch at every corner.
+wake_us runs from PD falling to LOCK, and every later cycle is within 0.25 % of T. lock_error_pct is the worst cycle from LOCK to the end, timed from ph0 to ph8 at half the supply, where U8 locks the line and the mux reads it. step_error_max_pct is the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 230 fF each. With the sampler's decision taken two cycles after its code, the fast-rate wake meets the 6 us stretch at every corner.
 
 With the frames started at LOCK, `signoff sim signoff/bugtick.toml wake --corner tt` gave the figures below (schematic, 2026-12-24). A run is the same as before up to the first frame, so the wake figures are unchanged. From there the frames change both the circuit's activity and the simulator's time steps, and each cycle's error moved by up to about 0.06 % of T, which moved lock_error_pct, step_error_max_pct and power_uw. lock_error_pct now covers the 27 cycles after LOCK instead of every cycle to cycle 102. At the fast rate the worst cycle falls in a frame in both versions (-0.114 % before, -0.137 % now in the last frame).
 
@@ -87,7 +87,7 @@ The taps bench on the present cells (`signoff sim` with the taps bench at tt, on
 
 ### Edge detector
 
-Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low) without a gate in any clock path. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell.
+Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low) without a gate in any sampler's clock path, and the same enable holds the unit's chop toggle through a NAND on the toggle's clock. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell.
 
 The sampler decides some time after its clock crosses mid-supply, so on its own it reads a phase that rose up to about 60 ps after its clock as early (59 ps at tt and 104 ps at ss_hot, nominal), and U8 would lock the line that much short of T, all of it in interval 8. The chopper therefore takes the sampled phase through two inverters before its swap, the first with a long nfet (L 0.65 um), which delay the sampled crossing by about as much as the sampler's late decision and track it over the corners. Every phase carries two loads of that inverter: ph0 carries U8's chopper and the local inverter for U4, which is built the same way, and every other phase carries two dummies (`bugtick_smpload`).
 
@@ -135,7 +135,7 @@ The model figures come from the model bench on the schematic at tt (`signoff sim
 
 The cells differ from the plan in a few places, each with a note under `doc/failures/`:
 
-- The delay cell's nodes carry about 230 fF at lock, not 120 fF, because the tap wire (still the first circuit's 35 fF with its matching routes) and the fine bank's off state alone come to about 95 fF. The line therefore draws about 25 uW a cell at tt, and the whole circuit drew 283 uW in its wake run at tt, over the 200 uW limit (power_analog stays pending). Every unit's chop toggle runs on its phase, whether or not its sampler is enabled.
+- The delay cell's nodes carry about 230 fF at lock, not 120 fF, because the tap wire (still the first circuit's 35 fF with its matching routes) and the fine bank's off state alone come to about 95 fF. The line therefore draws about 25 uW a cell at tt, and the whole circuit drew 283 uW in its wake run at tt, over the 200 uW limit (power_analog stays pending).
 - The sampler's nominal offset is compensated by a delay of two inverters on the sampled phase inside the chopper, which leaves -17.7 to 20.1 ps over the corners (edge bench, nominal, schematic).
 - The fine units keep about 0.74 of their step when off, and R (a coarse step in fine units) is about 5.5, not 8. The fine bank therefore spans about 11 coarse steps.
 - The controller runs its coarse searches with F at 224, 32 units below mid-scale, so the fine search ends near the middle of its range.
