@@ -5,7 +5,7 @@ BUILD := build
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-RTL := rtl/bugtick_wake.sv rtl/bugtick_ctrl.sv rtl/bugtick_seq.sv rtl/bugtick_logic.sv
+RTL := rtl/bugtick_wake.sv rtl/bugtick_clock_gate.sv rtl/bugtick_ctrl.sv rtl/bugtick_seq.sv rtl/bugtick_logic.sv
 
 .PHONY: all netlists sheets logic deps test wake flow plots clean
 

@@ -25,7 +25,8 @@ module bugtick_model_wake #(
 
     bugtick_logic logic_block (
         .in({clk, pd, slow[0], 1'b0, 1'b0, 3'b000, edge4, edge8}),
-        .out(out)
+        .out(out),
+        .enable4()
     );
 
     wire [6:0] coarse = out[31:25];

@@ -67,13 +67,23 @@ def lock_cases():
                       [f"+slow={slow}", "+factor=0.6", "+sweep_to=1.75", "+sweep_step=0.01",
                        "+offset=0.025", "+hold=100", "+need_split=1"]))
 
-    # R13: drift after lock at 0.4 of the tracking speed until F holds at its end
+    # R13: drift after lock until F holds at its end, at 0.4 of the tracking speed at the
+    # four-cycle read rate (one unit a pair)
     for rate, slow, _ in rates:
         for k in ("0.62", "1.0", "1.7"):
             for sign in ("+", "-"):
                 cases.append((f"r13_{rate}_k{k}_drift{sign}",
                               [f"+slow={slow}", f"+factor={k}", f"+drift={sign}0.4", "+hold=6000",
                                "+wakes=1"]))
+
+    # R32: tracking reads every four cycles while pairs agree and every sixteen after a
+    # split, with the offset band of R8 splitting pairs and the drift of R13 moving the
+    # target out of the band
+    for rate, slow, _ in rates:
+        for sign in ("+", "-"):
+            cases.append((f"r32_{rate}_offset25_drift{sign}",
+                          [f"+slow={slow}", "+factor=1.0", "+offset=0.025", f"+drift={sign}0.4",
+                           "+hold=6000", "+wakes=1", "+need_rates=1"]))
     return cases
 
 

@@ -20,14 +20,15 @@ rclk clk_src clk 200
 xin clk ph0 phb vdda 0 bugtick_inbuf
 
 * Logic outputs held as the controller holds them until LOCK at 1 us: CLR high, SET_Q
-* and RST_Q low. CLR reaches the flip-flop through its code driver on VDDA.
+* and RST_Q low. CLR reaches the flip-flop through its code driver on VDDA, and U4's
+* enable follows it, as both are the complement of LOCK.
 vlock locki_src 0 pwl(0 0 1u 0 {1u+150p} {vdd})
 rlock locki_src locki 1k
 vclr clr_src 0 pwl(0 {vdd} 1u {vdd} {1u+150p} 0)
 rclr clr_src clr 1k
-xcodedrv 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clr
+xcodedrv 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clr clr
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lf0 lf1 lf2 lf3 lf4 lf5 lr lrb
-+ lv1 lv2 lv3 lv4 lv5 lv6 lv7 lv8 lclr vdda 0 bugtick_codedrv
++ lv1 lv2 lv3 lv4 lv5 lv6 lv7 lv8 lclr lenable4 vdda 0 bugtick_codedrv
 xsrff ph0 ph0 0 0 lclr pwm vdda 0 bugtick_srff
 cpwm pwm 0 50f
 

@@ -51,9 +51,9 @@ cw2p t2p 0 35f
 cw2n t2n 0 35f
 
 * code drivers from static logic levels, F = 8 fine at vernier count 0
-xcode c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 sl v1 v2 v3 v4 v5 v6 v7 v8 clr
+xcode c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 sl v1 v2 v3 v4 v5 v6 v7 v8 clr clr
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lf0 lf1 lf2 lf3 lf4 lf5
-+ lr lrb lv1 lv2 lv3 lv4 lv5 lv6 lv7 lv8 lclr vdda 0 bugtick_codedrv
++ lr lrb lv1 lv2 lv3 lv4 lv5 lv6 lv7 lv8 lclr lenable4 vdda 0 bugtick_codedrv
 vc0 c0 0 {vdd*bit(coarse, 0)}
 vc1 c1 0 {vdd*bit(coarse, 1)}
 vc2 c2 0 {vdd*bit(coarse, 2)}
@@ -76,6 +76,7 @@ vv5 v5 0 0
 vv6 v6 0 0
 vv7 v7 0 0
 vv8 v8 0 0
+* CLR low, and the U4 enable that follows it drives nothing here
 vclr clr 0 0
 
 .save v(t0p) v(t0n) v(t1p) v(t1n) v(vdut) i(vsense)

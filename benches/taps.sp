@@ -47,12 +47,13 @@ vv6 v6 0 0
 vv7 v7 0 0
 vv8 v8 0 0
 vslow slow 0 0
+* locked: CLR low, and U4's sampler stopped by its enable, which follows CLR
 vclr clr 0 0
-xcodedrv c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 slow v1 v2 v3 v4 v5 v6 v7 v8 clr
+xcodedrv c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 slow v1 v2 v3 v4 v5 v6 v7 v8 clr clr
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lf0 lf1 lf2 lf3 lf4 lf5 lr lrb
-+ lv1 lv2 lv3 lv4 lv5 lv6 lv7 lv8 lclr vdda 0 bugtick_codedrv
++ lv1 lv2 lv3 lv4 lv5 lv6 lv7 lv8 lclr lenable4 vdda 0 bugtick_codedrv
 
-xarray clk ref stat lc0 lc1 lc2 lc3 lc4 lc5 lc6 lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lf0 lf1 lf2 lf3 lf4 lf5
+xarray clk ref stat lenable4 lc0 lc1 lc2 lc3 lc4 lc5 lc6 lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lf0 lf1 lf2 lf3 lf4 lf5
 + lv1 lv2 lv3 lv4 lv5 lv6 lv7 lv8 lr lrb
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 e0 e1 e2 e3 e4 e5 e6 e7 e8 vdda 0 bugtick_array
 xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 t0 t1 t2 t3 t4 t5 t6 muxout vdda 0 bugtick_mux

@@ -27,39 +27,41 @@ C {ipin.sym} -600 760 0 0 {name=p20 lab=V6}
 C {ipin.sym} -600 800 0 0 {name=p21 lab=V7}
 C {ipin.sym} -600 840 0 0 {name=p22 lab=V8}
 C {ipin.sym} -600 880 0 0 {name=p23 lab=CLR}
-C {opin.sym} -600 920 0 0 {name=p24 lab=LC0}
-C {opin.sym} -600 960 0 0 {name=p25 lab=LC1}
-C {opin.sym} -600 1000 0 0 {name=p26 lab=LC2}
-C {opin.sym} -600 1040 0 0 {name=p27 lab=LC3}
-C {opin.sym} -600 1080 0 0 {name=p28 lab=LC4}
-C {opin.sym} -600 1120 0 0 {name=p29 lab=LC5}
-C {opin.sym} -600 1160 0 0 {name=p30 lab=LC6}
-C {opin.sym} -600 1200 0 0 {name=p31 lab=LCB0}
-C {opin.sym} -600 1240 0 0 {name=p32 lab=LCB1}
-C {opin.sym} -600 1280 0 0 {name=p33 lab=LCB2}
-C {opin.sym} -600 1320 0 0 {name=p34 lab=LCB3}
-C {opin.sym} -600 1360 0 0 {name=p35 lab=LCB4}
-C {opin.sym} -600 1400 0 0 {name=p36 lab=LCB5}
-C {opin.sym} -600 1440 0 0 {name=p37 lab=LCB6}
-C {opin.sym} -600 1480 0 0 {name=p38 lab=LF0}
-C {opin.sym} -600 1520 0 0 {name=p39 lab=LF1}
-C {opin.sym} -600 1560 0 0 {name=p40 lab=LF2}
-C {opin.sym} -600 1600 0 0 {name=p41 lab=LF3}
-C {opin.sym} -600 1640 0 0 {name=p42 lab=LF4}
-C {opin.sym} -600 1680 0 0 {name=p43 lab=LF5}
-C {opin.sym} -600 1720 0 0 {name=p44 lab=LR}
-C {opin.sym} -600 1760 0 0 {name=p45 lab=LRB}
-C {opin.sym} -600 1800 0 0 {name=p46 lab=LV1}
-C {opin.sym} -600 1840 0 0 {name=p47 lab=LV2}
-C {opin.sym} -600 1880 0 0 {name=p48 lab=LV3}
-C {opin.sym} -600 1920 0 0 {name=p49 lab=LV4}
-C {opin.sym} -600 1960 0 0 {name=p50 lab=LV5}
-C {opin.sym} -600 2000 0 0 {name=p51 lab=LV6}
-C {opin.sym} -600 2040 0 0 {name=p52 lab=LV7}
-C {opin.sym} -600 2080 0 0 {name=p53 lab=LV8}
-C {opin.sym} -600 2120 0 0 {name=p54 lab=LCLR}
-C {iopin.sym} -600 2160 0 0 {name=p55 lab=VDDA}
-C {iopin.sym} -600 2200 0 0 {name=p56 lab=VSS}
+C {ipin.sym} -600 920 0 0 {name=p24 lab=ENABLE4}
+C {opin.sym} -600 960 0 0 {name=p25 lab=LC0}
+C {opin.sym} -600 1000 0 0 {name=p26 lab=LC1}
+C {opin.sym} -600 1040 0 0 {name=p27 lab=LC2}
+C {opin.sym} -600 1080 0 0 {name=p28 lab=LC3}
+C {opin.sym} -600 1120 0 0 {name=p29 lab=LC4}
+C {opin.sym} -600 1160 0 0 {name=p30 lab=LC5}
+C {opin.sym} -600 1200 0 0 {name=p31 lab=LC6}
+C {opin.sym} -600 1240 0 0 {name=p32 lab=LCB0}
+C {opin.sym} -600 1280 0 0 {name=p33 lab=LCB1}
+C {opin.sym} -600 1320 0 0 {name=p34 lab=LCB2}
+C {opin.sym} -600 1360 0 0 {name=p35 lab=LCB3}
+C {opin.sym} -600 1400 0 0 {name=p36 lab=LCB4}
+C {opin.sym} -600 1440 0 0 {name=p37 lab=LCB5}
+C {opin.sym} -600 1480 0 0 {name=p38 lab=LCB6}
+C {opin.sym} -600 1520 0 0 {name=p39 lab=LF0}
+C {opin.sym} -600 1560 0 0 {name=p40 lab=LF1}
+C {opin.sym} -600 1600 0 0 {name=p41 lab=LF2}
+C {opin.sym} -600 1640 0 0 {name=p42 lab=LF3}
+C {opin.sym} -600 1680 0 0 {name=p43 lab=LF4}
+C {opin.sym} -600 1720 0 0 {name=p44 lab=LF5}
+C {opin.sym} -600 1760 0 0 {name=p45 lab=LR}
+C {opin.sym} -600 1800 0 0 {name=p46 lab=LRB}
+C {opin.sym} -600 1840 0 0 {name=p47 lab=LV1}
+C {opin.sym} -600 1880 0 0 {name=p48 lab=LV2}
+C {opin.sym} -600 1920 0 0 {name=p49 lab=LV3}
+C {opin.sym} -600 1960 0 0 {name=p50 lab=LV4}
+C {opin.sym} -600 2000 0 0 {name=p51 lab=LV5}
+C {opin.sym} -600 2040 0 0 {name=p52 lab=LV6}
+C {opin.sym} -600 2080 0 0 {name=p53 lab=LV7}
+C {opin.sym} -600 2120 0 0 {name=p54 lab=LV8}
+C {opin.sym} -600 2160 0 0 {name=p55 lab=LCLR}
+C {opin.sym} -600 2200 0 0 {name=p56 lab=LENABLE4}
+C {iopin.sym} -600 2240 0 0 {name=p57 lab=VDDA}
+C {iopin.sym} -600 2280 0 0 {name=p58 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPCB0 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=LCB0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=C0}
@@ -444,4 +446,28 @@ C {lab_pin.sym} 21680 100 0 0 {name=l254 lab=CLRB}
 C {lab_pin.sym} 21720 130 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 21720 100 0 0 {name=l256 lab=VSS}
 T {as MNCB0} 21740 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 22400 0 0 0 {name=MPENABLE4B L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 22420 -30 0 0 {name=l257 lab=ENABLE4B}
+C {lab_pin.sym} 22380 0 0 0 {name=l258 lab=ENABLE4}
+C {lab_pin.sym} 22420 30 0 0 {name=l259 lab=VDDA}
+C {lab_pin.sym} 22420 0 0 0 {name=l260 lab=VDDA}
+T {U4 sampler enable, same polarity through two stages, minimum as it switches once a wake} 22440 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 22400 100 0 0 {name=MNENABLE4B L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 22420 70 0 0 {name=l261 lab=ENABLE4B}
+C {lab_pin.sym} 22380 100 0 0 {name=l262 lab=ENABLE4}
+C {lab_pin.sym} 22420 130 0 0 {name=l263 lab=VSS}
+C {lab_pin.sym} 22420 100 0 0 {name=l264 lab=VSS}
+T {minimum} 22440 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 23100 0 0 0 {name=MPENABLE4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 23120 -30 0 0 {name=l265 lab=LENABLE4}
+C {lab_pin.sym} 23080 0 0 0 {name=l266 lab=ENABLE4B}
+C {lab_pin.sym} 23120 30 0 0 {name=l267 lab=VDDA}
+C {lab_pin.sym} 23120 0 0 0 {name=l268 lab=VDDA}
+T {drives the tail enable of U4 sampler, one 2 um gate, minimum} 23140 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 23100 100 0 0 {name=MNENABLE4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 23120 70 0 0 {name=l269 lab=LENABLE4}
+C {lab_pin.sym} 23080 100 0 0 {name=l270 lab=ENABLE4B}
+C {lab_pin.sym} 23120 130 0 0 {name=l271 lab=VSS}
+C {lab_pin.sym} 23120 100 0 0 {name=l272 lab=VSS}
+T {minimum} 23140 110 0 0 0.2 0.2 {}
 T {Generated by cells/gen/codedrv.py: edit the script and rerun make sheets, not this sheet} -600 -120 0 0 0.3 0.3 {}

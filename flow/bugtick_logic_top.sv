@@ -17,7 +17,8 @@ module bugtick_logic_top (
     output wire       SET_Q,
     output wire       RST_Q,
     output wire       CLR,
-    output wire       LOCK
+    output wire       LOCK,
+    output wire       ENABLE4
 );
 
     wire ready;
@@ -39,7 +40,8 @@ module bugtick_logic_top (
         .COARSE(COARSE),
         .FINE(FINE),
         .VERN(VERN),
-        .LOCK(LOCK)
+        .LOCK(LOCK),
+        .ENABLE4(ENABLE4)
     );
 
     bugtick_seq seq (

@@ -9,6 +9,7 @@ export BUGTICK_ROOT := $(patsubst %/,%,$(dir $(BUGTICK_FLOW)))
 # Sources
 export VERILOG_FILES = $(BUGTICK_FLOW)/bugtick_logic_top.sv \
                        $(BUGTICK_ROOT)/rtl/bugtick_wake.sv \
+                       $(BUGTICK_ROOT)/rtl/bugtick_clock_gate.sv \
                        $(BUGTICK_ROOT)/rtl/bugtick_ctrl.sv \
                        $(BUGTICK_ROOT)/rtl/bugtick_seq.sv
 export SYNTH_HDL_FRONTEND = slang

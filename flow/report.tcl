@@ -53,11 +53,30 @@ set_power_activity -input_ports {START MATCH} -activity 0.0625 -duty 0.03125
 set_power_activity -input_ports {CODE[0] CODE[1] CODE[2]} -activity 0.03125 -duty 0.5
 set_power_activity -input_ports {PD SLOW} -activity 0 -duty 0
 
+# Clock the gated registers as when locked. The gate passes the controller's clock for
+# the two reads of a pair every sixteen cycles, since pairs split while EDGE8 dithers, and
+# a clock of an eighth of CLK makes as many edges. OpenSTA gives every clock net its
+# clock's activity and ignores one set on the net, so the gated clock needs a clock of its
+# own. It is made after the timing checks above and moves no slack.
+set gated [get_pins -quiet ctrl.gate.gate/GCLK]
+if {[llength $gated] != 1} {
+    error "no clock gate output ctrl.gate.gate/GCLK"
+}
+create_generated_clock -name search -source [get_ports CLK] -divide_by 8 $gated
+set_propagated_clock [all_clocks]
+
 # Report power at the typical corner
 report_power -corner typical
 puts "power_json_begin"
 report_power -corner typical -format json
 puts "power_json_end"
+
+# Report it again with pairs read every four cycles, while they agree
+create_generated_clock -name search -source [get_ports CLK] -divide_by 2 $gated
+set_propagated_clock [all_clocks]
+puts "power_four_json_begin"
+report_power -corner typical -format json
+puts "power_four_json_end"
 
 # Report the wake reset's leakage in power-down at the fast hot corner, with the
 # buffers of its clock tree

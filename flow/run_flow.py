@@ -110,6 +110,7 @@ def main():
 
     # Convert power to uW and leakage current to uA at 1.95 V
     figures["power_uw"] = total_power_w(json_block(text, "power")) * 1e6
+    figures["power_four_cycle_uw"] = total_power_w(json_block(text, "power_four")) * 1e6
     figures["wake_leakage_ua"] = leakage_power_w(json_block(text, "wake")) / 1.95 * 1e6
 
     # Count what the router left
@@ -125,7 +126,7 @@ def main():
         if name.endswith("_ns") and abs(figures[name]) > UNTIMED_NS:
             raise FlowError(f"{name} is {figures[name]}: no path was timed")
 
-    for name in FIGURES + ["wake_leakage_ua", "cell_count", "flop_count"]:
+    for name in FIGURES + ["power_four_cycle_uw", "wake_leakage_ua", "cell_count", "flop_count"]:
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
 

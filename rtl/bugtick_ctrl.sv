@@ -13,7 +13,8 @@ module bugtick_ctrl #(
     output logic [6:0] COARSE,
     output logic [5:0] FINE,
     output logic [8:1] VERN,
-    output logic       LOCK
+    output logic       LOCK,
+    output wire        ENABLE4
 );
 
     typedef enum logic [2:0] {FILL, PROBE, BISECT, WINDOW, SEARCH, TRACK} state_t;
@@ -40,6 +41,7 @@ module bugtick_ctrl #(
 
     state_t     state;
     logic [1:0] timer;
+    logic [1:0] skip;
     logic [6:0] coarse;
     logic [8:0] fine;
     logic [7:0] low, high;
@@ -85,12 +87,17 @@ module bugtick_ctrl #(
     wire [8:0] bit_tested = 9'd1 << position;
     wire [8:0] fine_kept = EDGE8 ? fine & ~bit_tested : fine;
 
-    // Pair of tracking decisions from consecutive cycles
+    // Pair of tracking decisions from consecutive cycles, read in the frames that skip
+    // leaves free
+    wire pair_frame = state == TRACK && skip == 2'd0;
+    wire first_due = pair_frame && timer == 2'd1;
+    wire pair_due = pair_frame && timer == 2'd2;
     wire down = first && EDGE8;
     wire up = !first && !EDGE8;
     wire split = first != EDGE8;
     wire step_down = down && fine != 9'd0;
     wire step_up = up && fine != 9'd511;
+    wire locks = split || step_down || step_up;
 
     // Next F, shared by the code flops and the vernier decode
     logic [8:0] fine_next;
@@ -99,17 +106,55 @@ module bugtick_ctrl #(
         fine_next = fine;
         if (state == SEARCH && decision_due)
             fine_next = (position != 4'd0) ? fine_kept | (bit_tested >> 1) : fine_kept;
-        if (state == TRACK && timer == 2'd2) begin
+        if (pair_due) begin
             if (step_down) fine_next = fine - 9'd1;
             if (step_up) fine_next = fine + 9'd1;
         end
     end
 
-    // Search and tracking
+    // Pace the steps and the pair reads. A frame of tracking is four cycles, and once
+    // locked a split pair skips the next three frames, so pairs are read every four cycles
+    // while they agree and every sixteen after a split.
     always_ff @(posedge CLK or posedge RESET)
         if (RESET) begin
-            state <= FILL;
             timer <= 2'd0;
+            skip <= 2'd0;
+        end else begin
+            timer <= timer + 2'd1;
+            case (state)
+                FILL:
+                    if (timer == 2'd3) timer <= 2'd3;
+
+                TRACK:
+                    if (timer == 2'd2) begin
+                        if (skip != 2'd0)
+                            skip <= skip - 2'd1;
+                        else if (LOCK || locks)
+                            skip <= split ? 2'd3 : 2'd0;
+                        else
+                            timer <= 2'd0;
+                    end
+
+                default:
+                    if (decision_due) timer <= 2'd0;
+            endcase
+        end
+
+    // Gate the search and tracking registers once locked. They change only at the two
+    // reads of a pair, so their clock runs in those cycles alone.
+    wire clock_enable = !LOCK || first_due || pair_due;
+    wire clock_search;
+
+    bugtick_clock_gate gate (
+        .CLK(CLK),
+        .ENABLE(clock_enable),
+        .GATED(clock_search)
+    );
+
+    // Search and tracking
+    always_ff @(posedge clock_search or posedge RESET)
+        if (RESET) begin
+            state <= FILL;
             coarse <= 7'd1;
             fine <= F_WINDOW;
             low <= 8'd0;
@@ -118,7 +163,6 @@ module bugtick_ctrl #(
             first <= 1'b0;
             LOCK <= 1'b0;
         end else begin
-            timer <= timer + 2'd1;
             fine <= fine_next;
 
             case (state)
@@ -126,15 +170,11 @@ module bugtick_ctrl #(
                 // its first decision comes from the ninth edge after PD falls, the first
                 // after the line has filled.
                 FILL:
-                    if (timer == 2'd3) begin
-                        state <= PROBE;
-                        timer <= 2'd3;
-                    end
+                    if (timer == 2'd3) state <= PROBE;
 
                 // Climb the probe list until U4 reads late
                 PROBE:
                     if (decision_due) begin
-                        timer <= 2'd0;
                         low <= low_next;
                         high <= high_next;
                         if (late && !bracketed) begin
@@ -153,7 +193,6 @@ module bugtick_ctrl #(
                 // Bisect between the last early and the first late probe
                 BISECT:
                     if (decision_due) begin
-                        timer <= 2'd0;
                         low <= low_next;
                         high <= high_next;
                         coarse <= middle;
@@ -168,7 +207,6 @@ module bugtick_ctrl #(
                 // Bisect the window on U8 with F at mid-scale
                 WINDOW:
                     if (decision_due) begin
-                        timer <= 2'd0;
                         low <= low_next;
                         high <= high_next;
                         coarse <= middle;
@@ -182,7 +220,6 @@ module bugtick_ctrl #(
                 // Decide one bit of F a step, MSB first
                 SEARCH:
                     if (decision_due) begin
-                        timer <= 2'd0;
                         if (position != 4'd0)
                             position <= position - 4'd1;
                         else
@@ -191,23 +228,25 @@ module bugtick_ctrl #(
 
                 // Move F by one for each pair of decisions that agree. The fine search
                 // leaves the target between F and F + 1, so the first move is a reversal.
-                // A pair is read every three cycles until LOCK and every four after it.
+                // A pair is read every three cycles until LOCK.
                 TRACK:
-                    if (decision_due) begin
+                    if (first_due)
                         first <= EDGE8;
-                    end else if (timer == 2'd2) begin
-                        if (split || step_down || step_up) LOCK <= 1'b1;
-                        timer <= (LOCK || split || step_down || step_up) ? 2'd3 : 2'd0;
-                    end
+                    else if (pair_due && locks)
+                        LOCK <= 1'b1;
 
                 default: state <= FILL;
             endcase
         end
 
     // Drive the vernier units from a flop so that the code lines never glitch
-    always_ff @(posedge CLK or posedge RESET)
+    always_ff @(posedge clock_search or posedge RESET)
         if (RESET) VERN <= '0;
         else VERN <= spread(fine_next[2:0]);
+
+    // Stop U4's sampler once locked. It runs through reset, so it has decided on every
+    // edge of the fill before the first probe reads it after each wake.
+    assign ENABLE4 = !LOCK;
 
     assign COARSE = coarse;
     assign FINE = fine[8:3];

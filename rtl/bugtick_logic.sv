@@ -3,7 +3,10 @@
 // Bugtick logic for co-simulation
 module bugtick_logic (
     input  wire [9:0]  in,
-    output wire [31:0] out
+    output wire [31:0] out,
+
+    // Kept out of the vector, since d_cosim's Icarus shim takes at most 32 bits a port
+    output wire        enable4
 );
 
     wire       clk = in[9];
@@ -37,7 +40,8 @@ module bugtick_logic (
         .COARSE(coarse),
         .FINE(fine),
         .VERN(vern),
-        .LOCK(lock)
+        .LOCK(lock),
+        .ENABLE4(enable4)
     );
 
     bugtick_seq seq (

@@ -1,6 +1,6 @@
 * bugtick array
 
-.subckt bugtick_array CLK REF STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV1 LV2 LV3 LV4 LV5 LV6 LV7 LV8 LR LRB
+.subckt bugtick_array CLK REF STAT ENABLE4 LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV1 LV2 LV3 LV4 LV5 LV6 LV7 LV8 LR LRB
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 EDGE0 EDGE1 EDGE2 EDGE3 EDGE4 EDGE5 EDGE6 EDGE7 EDGE8 VDDA VSS
 
 * wire estimate a tap node: 0.1 fF/um, the local route and the two matching routes of the
@@ -22,7 +22,7 @@ xu1 tp0 tn0 tp1 tn1 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LC
 xu2 tp1 tn1 tp2 tn2 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV2 LR LRB PH2 EDGE2 VDDA VSS bugtick_unit
 xu3 tp2 tn2 tp3 tn3 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV3 LR LRB PH3 EDGE3 VDDA VSS bugtick_unit
 * U4 steers the coarse search and is always clocked
-xu4 tp3 tn3 tp4 tn4 ph0b VDDA LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV4 LR LRB PH4 EDGE4 VDDA VSS bugtick_unit
+xu4 tp3 tn3 tp4 tn4 ph0b ENABLE4 LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV4 LR LRB PH4 EDGE4 VDDA VSS bugtick_unit
 xu5 tp4 tn4 tp5 tn5 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV5 LR LRB PH5 EDGE5 VDDA VSS bugtick_unit
 xu6 tp5 tn5 tp6 tn6 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV6 LR LRB PH6 EDGE6 VDDA VSS bugtick_unit
 xu7 tp6 tn6 tp7 tn7 refp STAT LC0 LC1 LC2 LC3 LC4 LC5 LC6 LCB0 LCB1 LCB2 LCB3 LCB4 LCB5 LCB6 LF0 LF1 LF2 LF3 LF4 LF5 LV7 LR LRB PH7 EDGE7 VDDA VSS bugtick_unit

@@ -1,8 +1,8 @@
 # Code driver sheet
 from sheet import dev, pins, finish
 
-ins = [f'C{k}' for k in range(7)] + [f'F{k}' for k in range(6)] + ['SLOW'] + [f'V{k}' for k in range(1,9)] + ['CLR']
-outs = [f'LC{k}' for k in range(7)] + [f'LCB{k}' for k in range(7)] + [f'LF{k}' for k in range(6)] + ['LR','LRB'] + [f'LV{k}' for k in range(1,9)] + ['LCLR']
+ins = [f'C{k}' for k in range(7)] + [f'F{k}' for k in range(6)] + ['SLOW'] + [f'V{k}' for k in range(1,9)] + ['CLR', 'ENABLE4']
+outs = [f'LC{k}' for k in range(7)] + [f'LCB{k}' for k in range(7)] + [f'LF{k}' for k in range(6)] + ['LR','LRB'] + [f'LV{k}' for k in range(1,9)] + ['LCLR', 'LENABLE4']
 ports = [('ipin',n) for n in ins] + [('opin',n) for n in outs] + [('iopin','VDDA'),('iopin','VSS')]
 pins(ports)
 col = [0]
@@ -31,4 +31,7 @@ for k in range(1, 9):
         'nfet half the pfet width' if k == 1 else 'as MNV1')
 inv('CLRB', 'CLR', 'CLRB', 0.84, 0.42, 'clear, same polarity through two stages', 'as MNCB0')
 inv('CLR', 'CLRB', 'LCLR', 0.84, 0.42, 'drives the latch clear of the flip-flop', 'as MNCB0')
+inv('ENABLE4B', 'ENABLE4', 'ENABLE4B', 0.42, 0.42, 'U4 sampler enable, same polarity through two stages, minimum as it switches once a wake',
+    'minimum')
+inv('ENABLE4', 'ENABLE4B', 'LENABLE4', 0.42, 0.42, 'drives the tail enable of U4 sampler, one 2 um gate, minimum', 'minimum')
 finish('codedrv.py')

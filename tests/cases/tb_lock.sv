@@ -21,6 +21,7 @@ module tb_lock;
     int  c0_slow = 100;
     int  seed = 1;
     int  need_split = 0;
+    int  need_rates = 0;
 
     // Coarse step of the whole line at tt (eight cells of 122 ps) and the fine unit of one
     // cell (23 ps), as the range bench measured them at tt
@@ -40,10 +41,12 @@ module tb_lock;
     wire  edge4 = edge4_line && !pd;
     wire  edge8 = edge8_line && !pd;
     wire [31:0] out;
+    wire        enable4;
 
     bugtick_logic dut (
         .in({clk, pd, slow[0], start, match, code, edge4, edge8}),
-        .out(out)
+        .out(out),
+        .enable4(enable4)
     );
 
     wire [6:0] coarse = out[31:25];
@@ -77,6 +80,7 @@ module tb_lock;
     int  applied_edge = 0;
     logic first_posted4 = 1'b0, first_posted8 = 1'b0;
     real first_at4 = 0.0, first_at8 = 0.0;
+    logic edge8_taken = 1'b0, edge8_before = 1'b0;
     int  read_edge = -10;
     int  read_source = -1;
     int  reads = 0;
@@ -133,6 +137,10 @@ module tb_lock;
     task automatic post(input int unit, input logic late, input int source, input logic filled,
                         input real phase_after);
         #(phase_after);
+
+        // A stopped sampler keeps its last decision
+        if (unit == 4 && enable4 !== 1'b1) return;
+
         if (unit == 4) begin
             if (edge4_line !== late) edge4_line = 1'bx;
             #(DECIDE);
@@ -167,13 +175,16 @@ module tb_lock;
         real posted;
 
         state = dut.ctrl.state.name();
-        if (dut.ctrl.timer == 2'd1 && state != "FILL" || dut.ctrl.timer == 2'd2 && state == "TRACK") begin
+        if (state == "TRACK" && dut.ctrl.skip == 2'd0 && (dut.ctrl.timer == 2'd1 || dut.ctrl.timer == 2'd2)
+            || state != "TRACK" && state != "FILL" && dut.ctrl.timer == 2'd1) begin
             unit = (state == "PROBE" || state == "BISECT") ? 4 : 8;
             value = (unit == 4) ? edge4 : edge8;
             source = (unit == 4) ? source4 : source8;
             filled = (unit == 4) ? filled4 : filled8;
             reads++;
-            if ($isunknown(value))
+            if (unit == 4 && enable4 !== 1'b1)
+                fail($sformatf("%s read U4 at edge %0d with its sampler stopped", state, edges));
+            else if ($isunknown(value))
                 fail($sformatf("%s read U%0d at edge %0d while its decision resolves", state, unit, edges));
             else if (!filled)
                 fail($sformatf("%s read U%0d at edge %0d from edge %0d, before the line filled", state, unit,
@@ -202,6 +213,8 @@ module tb_lock;
         logic late4, late8;
 
         edges++;
+        edge8_before = edge8_taken;
+        edge8_taken = edge8;
         if (pd === 1'b0) check_read();
         if (!pd) begin
             launches++;
@@ -242,6 +255,8 @@ module tb_lock;
                 fail($sformatf("vernier units %b out of the spread order", vern));
             if (clr !== !lock)
                 fail($sformatf("CLR %b with LOCK %b", clr, lock));
+            if (enable4 !== !lock)
+                fail($sformatf("U4 enable %b with LOCK %b", enable4, lock));
             if (set_q === 1'b1 && lock !== 1'b1)
                 fail("SET_Q high while LOCK is low");
             if (!lock && coarse != coarse_seen) visited.push_back(coarse);
@@ -262,6 +277,58 @@ module tb_lock;
         coarse_seen = coarse;
         f_seen = f_code;
         lock_seen = lock;
+    end
+
+    // Follow the gated clock once locked. It pulses only at the two reads of a pair, on
+    // consecutive edges, the next pair four cycles after a pair that agreed and sixteen
+    // after one that split, and the registers behind it hold in between.
+    wire [48:0] gated_registers = {dut.ctrl.state, dut.ctrl.coarse, dut.ctrl.fine, dut.ctrl.low,
+                                   dut.ctrl.high, dut.ctrl.position, dut.ctrl.first, dut.ctrl.LOCK,
+                                   dut.ctrl.VERN};
+    logic [48:0] registers_held;
+    int   gated_pulses = 0;
+    int   pulses_seen = 0;
+    int   next_read = -1;
+    int   gap = 0, gap_last = 0;
+    logic first_read = 1'b0;
+    int   pairs_four = 0, pairs_sixteen = 0, returns = 0;
+
+    always @(posedge dut.ctrl.clock_search) gated_pulses++;
+
+    always @(posedge clk) begin
+        logic pulsed;
+        #0.05;
+        pulsed = gated_pulses != pulses_seen;
+        pulses_seen = gated_pulses;
+        if (pd === 1'b0 && lock === 1'b1) begin
+            if (next_read < 0) begin
+                // LOCK rose at the second read of a pair
+                if (!pulsed) fail($sformatf("LOCK rose at edge %0d without a pulse of the gated clock", edges));
+                gap_last = 0;
+                gap = (edge8_before != edge8_taken) ? 16 : 4;
+                next_read = edges + gap - 1;
+            end else if (edges == next_read || edges == next_read + 1) begin
+                if (!pulsed)
+                    fail($sformatf("no read at edge %0d, %0d cycles after the last pair", edges, gap));
+                else if (edges == next_read)
+                    first_read = edge8_taken;
+                else begin
+                    if (gap == 16) pairs_sixteen++;
+                    else pairs_four++;
+                    if (gap == 4 && gap_last == 16) returns++;
+                    gap_last = gap;
+                    gap = (first_read != edge8_taken) ? 16 : 4;
+                    next_read = edges + gap - 1;
+                end
+            end else if (pulsed)
+                fail($sformatf("gated clock pulsed at edge %0d between reads, next read at edge %0d", edges,
+                               next_read));
+            else if (gated_registers !== registers_held)
+                fail($sformatf("gated registers changed at edge %0d between reads", edges));
+        end else begin
+            next_read = -1;
+        end
+        registers_held = gated_registers;
     end
 
     // Send legal frames at random, as the PWM logic would
@@ -347,8 +414,9 @@ module tb_lock;
             if (reach_down < worst_reach) worst_reach = reach_down;
             if (reach_up < worst_reach) worst_reach = reach_up;
 
-            // Drift the line at a fraction of the tracking speed (one unit in four cycles),
-            // and check the error in every cycle while some F can still reach the target
+            // Drift the line at a fraction of the fastest tracking speed, one unit a pair at
+            // the four-cycle read rate, and check the error in every cycle while some F can
+            // still reach the target
             f_last = f_code;
             coarse_locked = coarse;
             saturated = 0;
@@ -405,6 +473,7 @@ module tb_lock;
         void'($value$plusargs("trace=%d", trace));
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("need_split=%d", need_split));
+        void'($value$plusargs("need_rates=%d", need_rates));
         period = slow ? 162.760 : 81.380;
         high_time = duty * period;
         lead = period / 4.0;
@@ -464,6 +533,10 @@ module tb_lock;
         if (skipped > 0) $display("sweep: %0d values of k out of the code range, skipped", skipped);
         $display("locks: %0d, %0d of them on a split pair", locks, split_locks);
         if (need_split && split_locks == 0) fail("no LOCK came from a split pair");
+        $display("tracking: %0d pairs read four cycles after an agreeing pair, %0d sixteen after a split, %0d returns to four",
+                 pairs_four, pairs_sixteen, returns);
+        if (need_rates && (pairs_four == 0 || pairs_sixteen == 0 || returns == 0))
+            fail("tracking did not read at both rates and return to four cycles");
         $display("reads: %0d decisions, the earliest %.3f of a period after its code's first decision",
                  reads, read_margin);
         $display("lock_cycles = %0d", worst_cycles);

@@ -11,10 +11,12 @@ module tb_reset;
     logic [2:0] code = 3'd0;
     logic edge4 = 1'b0, edge8 = 1'b0;
     wire [31:0] out;
+    wire        enable4;
 
     bugtick_logic dut (
         .in({clk, pd, slow, start, match, code, edge4, edge8}),
-        .out(out)
+        .out(out),
+        .enable4(enable4)
     );
 
     // COARSE 1, F 224, no vernier units, THERM 0, SET_Q 0, RST_Q 1, CLR 1, LOCK 0
@@ -34,15 +36,23 @@ module tb_reset;
 
     // Count every unknown output bit, at every change and every quarter cycle
     task automatic check_known(input string where);
-        if (checking && $isunknown(out)) begin
+        if (checking && ($isunknown(out) || $isunknown(enable4))) begin
             unknowns++;
-            if (unknowns <= 20) $display("FAIL %0t: unknown output %b (%s)", $realtime, out, where);
+            if (unknowns <= 20) $display("FAIL %0t: unknown output %b %b (%s)", $realtime, enable4, out, where);
         end
     endtask
 
-    always @(out) begin
+    always @(out or enable4) begin
         check_known("change");
-        if (quiet) fail($sformatf("output changed to %h while PD is high", out));
+        if (quiet) fail($sformatf("output changed to %b %h while PD is high", enable4, out));
+    end
+
+    // U4 runs until LOCK, through reset and every search. The enable is a port apart from
+    // out, so check it once both have settled.
+    always @(out or enable4) begin
+        #0.001;
+        if (checking && !$isunknown(out) && enable4 !== !out[0])
+            fail($sformatf("U4 enable %b with LOCK %b", enable4, out[0]));
     end
 
     // Nothing in the wake reset block may toggle in power-down

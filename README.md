@@ -78,7 +78,7 @@ The taps bench on the present cells (`signoff sim` with the taps bench at tt, on
 
 ### Edge detector
 
-Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its local complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low) without a gate in any clock path. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a minimum local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell. Phases that no sampler takes carry a dummy sampler input (`bugtick_smpload`).
+Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its local complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low), and U4 from LOCK until the next wake, without a gate in any clock path. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a minimum local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell. Phases that no sampler takes carry a dummy sampler input (`bugtick_smpload`).
 
 The edge bench (`benches/edge.sp`) makes the two phases with two delay cells and tap buffers loaded as in the array, and searches the skew between them at which the decision flips, to 2 ps in each chop state, with a 10 ps step limit. The offset is the time from the clocking phase's 50 % crossing to the sampled phase's at the flip. The figures below come from the schematic (`signoff sim signoff/bugtick.toml edge`, 2026-12-23, with the 30-sample sigmas from the CI run of 2026-12-24).
 
