@@ -1,11 +1,10 @@
 `timescale 1ns/1ps
 
 // Wake bench frames
-module bugtick_wake_frames #(
-    parameter int OUTPUTS = 32
-) (
-    input  wire [9:0]         in,
-    output wire [OUTPUTS-1:0] out
+module bugtick_wake_frames (
+    input  wire [9:0]  in,
+    output wire [31:0] out,
+    output wire        enable4
 );
 
     localparam int FRAMES = 12;
@@ -22,7 +21,8 @@ module bugtick_wake_frames #(
     // Keep the product logic as it is, with the frames in place of START, MATCH and CODE
     bugtick_logic logic_block (
         .in({in[9:7], start, match, code, in[1:0]}),
-        .out(out)
+        .out(out),
+        .enable4(enable4)
     );
 
     // Count cycles from the first rising CLK that samples LOCK high, and stop after the last frame

@@ -12,11 +12,13 @@ module tb_wake_frames;
     wire  edge4, edge8;
     wire  [8:0] ph;
     wire  [31:0] out;
+    wire  enable4;
 
     // START, MATCH and CODE high, as a wrong hookup would drive them
     bugtick_wake_frames dut (
         .in({clk, pd, slow[0], 1'b1, 1'b1, 3'b111, edge4, edge8}),
-        .out(out)
+        .out(out),
+        .enable4(enable4)
     );
 
     wire [6:0] coarse = out[31:25];

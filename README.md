@@ -87,7 +87,7 @@ The taps bench on the present cells (`signoff sim` with the taps bench at tt, on
 
 ### Edge detector
 
-Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low) without a gate in any sampler's clock path, and the same enable holds the unit's chop toggle through a NAND on the toggle's clock. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell.
+Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low), and U4 from LOCK until the next wake, without a gate in any sampler's clock path, and the same enable holds the unit's chop toggle through a NAND on the toggle's clock. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell.
 
 The sampler decides some time after its clock crosses mid-supply, so on its own it reads a phase that rose up to about 60 ps after its clock as early (59 ps at tt and 104 ps at ss_hot, nominal), and U8 would lock the line that much short of T, all of it in interval 8. The chopper therefore takes the sampled phase through two inverters before its swap, the first with a long nfet (L 0.65 um), which delay the sampled crossing by about as much as the sampler's late decision and track it over the corners. Every phase carries two loads of that inverter: ph0 carries U8's chopper and the local inverter for U4, which is built the same way, and every other phase carries two dummies (`bugtick_smpload`).
 
