@@ -171,7 +171,7 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - The controller drew 84 uW, gating its search registers leaves about 46 uW against 25 budgeted, and the budget left out the coupling pair's gate load and the matching area, so the IP came to 228 to 247 uW.
      - high
      - Plain long-channel inverters at minimum width, a coupling of the first circuit's strength, a fixed load of about 80 fF, a controller that reads a pair every four cycles while pairs agree and every sixteen once one splits with its clock gated in between, and U4's detector stopped at LOCK. The budget is the limit itself, 200 uW.
-     - Rows ``power_analog`` and ``power_logic`` and the goal ``total_power_uw``, present and unmet. Split-supply power breakdown, to come.
+     - Icarus lock tests of the read schedule, the gated registers and U4's enable, present. Rows ``power_analog`` and ``power_logic`` and the goal ``total_power_uw``, present (``power_analog`` and the goal unmet). Split-supply power breakdown, to come.
    * - R33
      - At minimum width a cell's matching follows the square root of its node capacitance, so the first cell scaled to a 168 fF node still gave 1.2 % to 1.7 % with the buffer and mux.
      - high
@@ -235,5 +235,5 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
    * - R45
      - A clock gate shared by every unit would sit in U8's clock path and add roughly 100 to 200 ps to the systematic offset.
      - medium
-     - An enable in series with the sampler's tail, held on in U8 and U4, so the clock drives the sampler straight.
+     - An enable in series with the sampler's tail (STAT for the statistics units, the complement of LOCK for U4, held on in U8), so the clock drives the sampler straight. The same enable stops the unit's chop toggle through a NAND on the toggle's clock.
      - Edge bench with the enable device present, present.

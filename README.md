@@ -18,7 +18,7 @@ PD -> wake reset (on VDD) -> reset of controller and sequencer
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The figures are from the CI run of 2026-12-24 on a clean clone, which ended SIGNOFF OPEN. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The figures are from the CI run of 2026-12-24 on a clean clone of the commit that merged the gated tracking controller, the samplers' compensation and the frames started at LOCK. That run failed on lock_slow alone, which now stands in `signoff/pending`. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -27,23 +27,24 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | track_down_fast, track_up_fast | at least 2 % of T | 4.74 %, 4.75 % | ff_cold | schematic | met |
 | track_down_slow, track_up_slow | at least 2 % of T | 2.33 %, 2.33 % | ff_cold | schematic | met |
 | edge_hold | 0 decisions | 0 | all five | schematic | met |
-| edge_offset | sigma at most 20 ps | 7.48 ps | tt, 30 samples | schematic | met |
-| edge_offset_unchopped | sigma at most 20 ps (reported) | 10.4 ps | tt, 30 samples | schematic | met |
+| edge_offset | sigma at most 20 ps | 8.15 ps | tt, 30 samples | schematic | met |
+| edge_offset_unchopped | sigma at most 20 ps (reported) | 12.5 ps | tt, 30 samples | schematic | met |
 | leakage | at most 0.5 uA | 0.037 uA | ff_hot | schematic | met |
 | pwm_quiet_powerup | within 0.2 V of ground | 0.033 V | ff_hot, worst of five | schematic | met |
-| power_logic | at most 200 uW | 86.8 uW | tt, stated activities | routed netlist | met |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 7.86 ns, 0.24 ns | ss 100 C 1.60 V | routed netlist | met |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 9.36 ns, 0.09 ns | ff -40 C 1.95 V | routed netlist | met |
+| power_logic | at most 200 uW | 52.9 uW | tt, stated activities (sixteen-cycle reads) | routed netlist | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 7.74 ns, 0.37 ns | ss 100 C 1.60 V | routed netlist | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 9.34 ns, 0.12 ns | ff -40 C 1.95 V | routed netlist | met |
 | flow_route, flow_antenna | 0 | 0, 0 | | routed netlist | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
-| wake_fast, wake_slow | at most 10 us, 20 us | 5.03 us (ff_cold), 9.93 us (tt) | worst of five | schematic | met |
-| wake_fast_stretch | at most 6 us (stretch) | 5.03 us | ff_cold, worst of five | schematic | stretch, met |
-| lock_fast, lock_slow | within 0.25 % of T | -0.159 %, -0.093 % | ff_hot, worst of five | schematic | met |
-| function_typical | at most 5 % of a tap | 1.24 % | tt, fast rate | schematic | met |
-| function_corners | at most 5 % of a tap | 1.83 % | ss_cold, fast rate, worst of ten | schematic | met |
+| wake_fast, wake_slow | at most 10 us, 20 us | 5.03 us (ff_hot), 12.89 us (ff_hot, one late cycle, see lock_slow) | worst of five | schematic | met |
+| wake_fast_stretch | at most 6 us (stretch) | 5.03 us | ff_hot, worst of five | schematic | stretch, met |
+| lock_fast | within 0.25 % of T | 0.158 % | ff_cold, worst of five | schematic | met |
+| lock_slow | within 0.25 % of T | 0.331 % | ff_hot, one cycle at the THERM wrap (0.077 % or less at the other corners) | schematic | not met, pending |
+| function_typical | at most 5 % of a tap | 1.00 % | tt, fast rate | schematic | met |
+| function_corners | at most 5 % of a tap | 1.00 % | tt, fast rate, worst of ten | schematic | met |
 | pwm_quiet_fast, pwm_quiet_slow | within 0.2 V of ground | 0.032 V, 0.032 V | ff_hot, worst of five | schematic | met |
-| power_analog | at most 200 uW | 282.8 uW | tt, fast rate | schematic | not met |
-| tap_interval_1 to 8 | sigma at most 1.5 % of a tap | 1.95 % to 2.88 % | tt, 30 samples, at the tt locked code | schematic | not met |
+| power_analog | at most 200 uW | 279.9 uW | tt, fast rate | schematic | not met |
+| tap_interval_1 to 8 | sigma at most 1.5 % of a tap | 2.16 % to 2.77 % | tt, 30 samples, at the tt locked code | schematic | not met |
 | model_wake, logic_bench | see the specification | | | | pending |
 | thdn_stretch | at most -90 dB (stretch) | not built | | model | pending |
 
@@ -51,37 +52,32 @@ The power-down current of the whole IP is the leakage row plus the wake reset bl
 
 ### Whole circuit
 
-The whole circuit (1,765 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks and tracks, and from the first cycle after LOCK it runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. ngspice can run only one Icarus co-simulation, so the frames come from a bench-only top around the product logic in that co-simulation (`benches/bugtick_wake_frames.sv`). It samples LOCK on rising CLK as the sequencer samples START, and the START, MATCH and CODE pins are tied low. The deck pauses the transient when LOCK rises and ends it 27 cycles later, about a cycle after the last frame's pulse. Without LOCK the run ends at cycle 102 and the measurement fails. The measurement finds the frames from the first rising CLK after LOCK, reads each frame's code from THERM, and fails if a frame or its pulse is missing or the run ended before the last frame.
+The whole circuit (1,813 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks and tracks, and from the first cycle after LOCK it runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. ngspice can run only one Icarus co-simulation, so the frames come from a bench-only top around the product logic in that co-simulation (`benches/bugtick_wake_frames.sv`). It samples LOCK on rising CLK as the sequencer samples START, and the START, MATCH and CODE pins are tied low. The deck pauses the transient when LOCK rises and ends it 27 cycles later, about a cycle after the last frame's pulse. Without LOCK the run ends at cycle 102 and the measurement fails. The measurement finds the frames from the first rising CLK after LOCK, reads each frame's code from THERM, and fails if a frame or its pulse is missing or the run ended before the last frame.
 
-The figures below are from the schematic, printed by the CI run of 2026-12-24 on a clean clone (`.ci/run`, `signoff run signoff/bugtick.toml`), when the frames still started at cycle 75. `signoff sim signoff/bugtick.toml wake --corner tt` gave the same tt figures then.
+The figures below are from the schematic, printed by the CI run of 2026-12-24 on a clean clone (`.ci/run`, `signoff run signoff/bugtick.toml`) of the commit that merged the gated tracking controller, with the samplers' compensation and the frames started at LOCK.
 
-| Corner | Rate | wake_us (cycles) | lock_error_pct | step_error_max_pct | power_uw | PWM before START | tap 0 / tap 8 slope (V/ns) |
-|---|---|---|---|---|---|---|---|
-| tt | fast | 4.70 (57.8) | -0.114 | 1.24 | 282.8 | 0.026 V | 0.228 / 0.229 |
-| ss_cold | fast | 4.38 (53.8) | -0.147 | 1.83 | 152.5 | 0.030 V | 0.233 / 0.233 |
-| ss_hot | fast | 4.70 (57.8) | -0.116 | 0.71 | 160.5 | 0.029 V | 0.278 / 0.266 |
-| ff_cold | fast | 5.03 (61.8) | -0.120 | 0.71 | 483.3 | 0.023 V | 0.300 / 0.299 |
-| ff_hot | fast | 5.03 (61.8) | -0.159 | 0.99 | 473.8 | 0.032 V | 0.286 / 0.290 |
-| tt | slow | 9.93 (61.0) | -0.065 | 0.42 | 269.0 | 0.026 V | 0.116 / 0.118 |
-| ss_cold | slow | 9.28 (57.0) | -0.070 | 0.71 | 148.2 | 0.030 V | 0.075 / 0.074 |
-| ss_hot | slow | 8.96 (55.0) | -0.086 | 0.80 | 153.5 | 0.029 V | 0.141 / 0.130 |
-| ff_cold | slow | 9.61 (59.0) | 0.045 | 0.51 | 464.8 | 0.023 V | 0.160 / 0.160 |
-| ff_hot | slow | 9.61 (59.0) | -0.093 | 0.64 | 455.0 | 0.032 V | 0.145 / 0.147 |
+| Corner | Rate | wake_us (cycles) | lock_error_pct | at the ramps | step_error_max_pct | power_uw | PWM before the first frame | tap 0 / tap 8 slope (V/ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | fast | 4.70 (57.8) | 0.088 | 0.090 | 1.00 | 279.9 | 0.026 V | 0.229 / 0.229 |
+| ss_cold | fast | 4.38 (53.8) | 0.049 | 0.123 | 0.98 | 150.5 | 0.030 V | 0.232 / 0.233 |
+| ss_hot | fast | 4.70 (57.8) | 0.089 | -0.056 | 0.93 | 159.4 | 0.029 V | 0.277 / 0.267 |
+| ff_cold | fast | 5.03 (61.8) | 0.158 | 0.179 | 0.53 | 480.9 | 0.023 V | 0.301 / 0.303 |
+| ff_hot | fast | 5.03 (61.8) | 0.067 | -0.081 | 0.59 | 473.2 | 0.032 V | 0.287 / 0.290 |
+| tt | slow | 9.93 (61.0) | 0.077 | 0.070 | 0.25 | 268.6 | 0.026 V | 0.117 / 0.119 |
+| ss_cold | slow | 9.28 (57.0) | 0.017 | 0.056 | 0.77 | 147.1 | 0.030 V | 0.075 / 0.074 |
+| ss_hot | slow | 8.96 (55.0) | 0.053 | -0.086 | 0.56 | 152.7 | 0.029 V | 0.140 / 0.130 |
+| ff_cold | slow | 9.61 (59.0) | 0.067 | 0.066 | 0.48 | 462.1 | 0.023 V | 0.161 / 0.160 |
+| ff_hot | slow | 12.89 (79.2) | 0.331 | 0.194 | 0.98 | 458.0 | 0.032 V | 0.146 / 0.147 |
 
-wake_us runs from PD falling to LOCK, and every later cycle is within 0.25 % of T. lock_error_pct is the worst cycle from LOCK to the end, timed from ph0 to ph8 at half the supply, where U8 locks the line and the mux reads it. step_error_max_pct is the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 230 fF each. With the sampler's decision taken two cycles after its code, the fast-rate wake meets the 6 us stretch at every corner.
+wake_us runs from PD falling to LOCK, or to the last cycle outside 0.25 % of T after it. lock_error_pct is the worst cycle from LOCK to the end of the run (27 cycles), timed from ph0 to ph8 at half the supply, where U8 locks the line and the mux reads it, and the next column gives the same at the P/N crossings of tap 0 and tap 8. step_error_max_pct is the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 230 fF each.
 
-With the frames started at LOCK, `signoff sim signoff/bugtick.toml wake --corner tt` gave the figures below (schematic, 2026-12-24). A run is the same as before up to the first frame, so the wake figures are unchanged. From there the frames change both the circuit's activity and the simulator's time steps, and each cycle's error moved by up to about 0.06 % of T, which moved lock_error_pct, step_error_max_pct and power_uw. lock_error_pct now covers the 27 cycles after LOCK instead of every cycle to cycle 102. At the fast rate the worst cycle falls in a frame in both versions (-0.114 % before, -0.137 % now in the last frame).
-
-| Corner | Rate | wake_us (cycles) | lock_error_pct | step_error_max_pct | power_uw | PWM before the first frame | tap 0 / tap 8 slope (V/ns) |
-|---|---|---|---|---|---|---|---|
-| tt | fast | 4.70 (57.8) | -0.137 | 1.19 | 282.5 | 0.026 V | 0.228 / 0.229 |
-| tt | slow | 9.93 (61.0) | -0.060 | 0.61 | 270.5 | 0.026 V | 0.117 / 0.118 |
+With the samplers' offset compensated, the locked delay sits a few tens of picoseconds long at every corner (median 23 to 35 ps after LOCK at the ff corners and tt) instead of about 100 ps short. At ff_hot, slow rate, one cycle came out 0.331 % long at the wrap from code 7 to code 0, with no code change in it, and set both lock_slow and that run's wake time (`doc/failures/wake-wrap-glitch.md`). Before these changes the same CI figures were -0.114 % (tt) to -0.159 % (ff_hot) at the fast rate and -0.065 % to -0.093 % at the slow rate, with 4.70 us and 9.93 us at tt.
 
 The whole-circuit bench resolves a detector decision only as finely as its time step allows. The edge bench, run once at tt without mismatch under the wake deck's settings (KLU, reltol 1.5e-3, a 250 ps step limit) instead of its own (a 10 ps limit), moved the flip point by about 20 ps in both chop states, from 59.8 ps to 79.8 ps (schematic, `signoff sim` with a copy of the edge deck that carries the wake deck's options, 2026-12-23). Every U8 decision in the wake bench therefore carries about 20 ps of numerical error, against a lock limit of 203 ps at the fast rate. The first comparator, which compared two ramps, had moved by up to 110 ps under the same settings.
 
 ![Wake and lock at tt, fast rate](doc/wake_lock_tt.png)
 
-The plot shows the total delay error of each cycle and the coarse code from the tt, fast-rate run above (schematic). It is generated by `doc/plots/wake_lock.py` (`make plots`) from that run's raw file.
+The plot shows the total delay error of each cycle and the coarse code from the tt, fast-rate run above (schematic). It is generated by `doc/plots/wake_lock.py` (`make plots WAKE_RAW=...`) from the raw file of the CI run of 2026-12-24.
 
 The taps bench on the present cells (`signoff sim` with the taps bench at tt, one run without mismatch) timed the eight phase intervals through the multiplexer at 96.1 % to 98.5 % of T/8 at coarse code 42 with F at mid-scale, where the unlocked line is about 3 % short of T. The intervals agree to within about 2.5 % of a tap before mismatch.
 
@@ -91,18 +87,18 @@ Each unit's detector is a StrongARM sampler clocked straight by the unit's own p
 
 The sampler decides some time after its clock crosses mid-supply, so on its own it reads a phase that rose up to about 60 ps after its clock as early (59 ps at tt and 104 ps at ss_hot, nominal), and U8 would lock the line that much short of T, all of it in interval 8. The chopper therefore takes the sampled phase through two inverters before its swap, the first with a long nfet (L 0.65 um), which delay the sampled crossing by about as much as the sampler's late decision and track it over the corners. Every phase carries two loads of that inverter: ph0 carries U8's chopper and the local inverter for U4, which is built the same way, and every other phase carries two dummies (`bugtick_smpload`).
 
-The edge bench (`benches/edge.sp`) makes the two phases with two delay cells and tap buffers loaded as in the array, and searches the skew between them at which the decision flips, to 2 ps in each chop state, with a 10 ps step limit. A search read that is still unresolved at the end of its run is metastable, and the flip is taken at its skew. The offset is the time from the clocking phase's 50 % crossing to the sampled phase's at the flip, so a positive offset shortens the locked total delay. The figures below come from the schematic (`signoff sim signoff/bugtick.toml edge --corner C --samples 0`, and `--corner tt` for the 30 samples, 2026-12-24).
+The edge bench (`benches/edge.sp`) makes the two phases with two delay cells and tap buffers loaded as in the array, and searches the skew between them at which the decision flips, to 2 ps in each chop state, with a 10 ps step limit. A search read that is still unresolved at the end of its run is metastable, and the flip is taken at its skew. The offset is the time from the clocking phase's 50 % crossing to the sampled phase's at the flip, so a positive offset shortens the locked total delay. The figures below come from the schematic: the nominal corners from `signoff sim signoff/bugtick.toml edge --corner C --samples 0` (2026-12-24, before the chop toggle took its NAND, which moved the tt offset by about 1 ps), and the 30 samples from the CI run of 2026-12-24. A 30-sample run before the NAND gave 9.12 ps and 12.7 ps.
 
 | Corner | Samples | Chopped offset | Before chopping | Decision 100 ps from the flip |
 |---|---|---|---|---|
-| tt | 30 with mismatch | sigma 9.12 ps (-37.5 to 6.9 ps) | sigma 12.7 ps | 618 to 704 ps |
+| tt | 30 with mismatch | sigma 8.15 ps | sigma 12.5 ps | |
 | tt | nominal | -12.6 ps | -11.6 ps | 672 ps |
 | ss_cold | nominal | 20.1 ps | 20.1 ps | 1112 ps |
 | ss_hot | nominal | 11.1 ps | 15.2 ps | 1162 ps |
 | ff_cold | nominal | -17.7 ps | -17.7 ps | 415 ps |
 | ff_hot | nominal | -17.5 ps | -16.5 ps | 463 ps |
 
-Before the delay on the sampled phase, the same bench gave 7.48 ps and 10.4 ps sigma over 30 samples at tt (CI run of 2026-12-24), and a nominal chopped offset of 58.8 ps at tt, 88.6 ps at ss_cold, 104.3 ps at ss_hot, 36.8 ps at ff_cold and 54.4 ps at ff_hot. The delay adds about 2 ps of sigma and leaves at most 20.1 ps of systematic offset at any corner, within the 25 ps of the lock budget. EDGE read a quarter and three quarters of a period after a decision agreed in both chop states at every corner.
+Before the delay on the sampled phase, the same bench gave 7.48 ps and 10.4 ps sigma over 30 samples at tt (CI run of 2026-12-24), and a nominal chopped offset of 58.8 ps at tt, 88.6 ps at ss_cold, 104.3 ps at ss_hot, 36.8 ps at ff_cold and 54.4 ps at ff_hot. The delay adds about 1 to 2 ps of sigma and leaves at most 20.1 ps of systematic offset at any corner, within the 25 ps of the lock budget. EDGE read a quarter and three quarters of a period after a decision agreed in both chop states at every corner.
 
 ### Line model
 
@@ -140,6 +136,7 @@ The cells differ from the plan in a few places, each with a note under `doc/fail
 - The fine units keep about 0.74 of their step when off, and R (a coarse step in fine units) is about 5.5, not 8. The fine bank therefore spans about 11 coarse steps.
 - The controller runs its coarse searches with F at 224, 32 units below mid-scale, so the fine search ends near the middle of its range.
 - The controller's intercepts are 41 codes at the fast rate and 100 at the slow rate, from the range bench at tt.
+- Once locked, the controller reads a pair of U8's decisions every four cycles while pairs agree and every sixteen after a split, and the clock of its search and tracking registers is gated (the kit's integrated clock gate in the flow) so that it runs only in the two cycles of a read. U4's sampler is stopped from LOCK until the next wake. The flow's power row assumes the sixteen-cycle rate, since a locked line whose decisions dither splits its pairs; at the four-cycle rate the same routed netlist draws 67.5 uW (the flow's own figure `power_four_cycle_uw`).
 - The wake reset block gates its clock with NOR(CLK, PD) rather than a plain AND, so PD falling while CLK is high makes no extra edge.
 
 The transistor-level leaf cells that are made by a script (delay cell, terminator, code driver, sampler, chopper and sampled-phase dummy) are written by `cells/gen/*.py` into `cells/*.sch` (`make sheets`). Each device carries the reason for its size, port nets are labelled, and every inner net is drawn as wires from each terminal to a named bus of that net below the devices.
@@ -154,15 +151,17 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 |---|---|---|---|
 | range | one delay cell, both rates, five codes each | 5 | about 25 s |
 | model | one delay cell at twelve points, the fit, and two model wakes in Icarus | 5 | about 45 s |
-| edge | two delay cells, tap buffers, one unit's chopper and sampler; both chop states searched to 2 ps and four hold reads | 35, and 5 more for the planted steering fault | about 60 s |
-| taps | array and multiplexer for 21 cycles | 30 | about 5 min |
+| edge | two delay cells, tap buffers, one unit's chopper and sampler; both chop states searched to 2 ps and four hold reads | 35, and 5 more for the planted steering fault | about 55 s alone, 70 to 85 s in CI |
+| taps | array and multiplexer for 21 cycles | 35 | about 3.8 min alone, 4 to 5 min in CI |
 | powerup | header and flip-flop through power-up, twice | 5 | about 20 s |
 | leakage | whole circuit in power-down for 3 us | 1 | about 35 s |
 | logic | Icarus reset, lock and sequencer tests | 1, and 1 more for the planted sequencer fault | about 10 s |
 | flow | controller through the OpenROAD flow | 1 | about 4 min |
-| wake | whole circuit from PD to 27 cycles after LOCK, at most 102 cycles | 10 | 18 to 26 min fast, 29 to 36 min slow (ff slowest), with the frames at cycle 75 |
+| wake | whole circuit from PD to 27 cycles after LOCK | 10 | about 20 to 25 min fast, 35 to 40 min slow, in CI |
 
-The wake bench sets the CI time. Its runs are shorter than before in two ways: the search takes a decision two cycles after its code instead of three, so the line locks about 20 cycles sooner, and the frames start at cycle 75 instead of cycle 115. The frames now start at the first cycle after LOCK, which at tt shortens the simulated run from 8.32 to 7.10 us at the fast rate and from 16.48 to 14.53 us at the slow rate. On this machine, with other runs sharing its cores, the tt fast-rate run took 19.2 CPU minutes against 25.7 for the deck with the frames at cycle 75, and the tt slow-rate run 29.9 CPU minutes. The CPU times in the table and below are from CI with the frames at cycle 75. The whole circuit also lost about 490 MOSFETs with the samplers. The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly. The specification's aim of 30 minutes is not met. The CI run of 2026-12-24 on a clean clone of the commit with the samplers and two-cycle steps, with an empty HOME and no other work on the machine, took 55.2 minutes of wall time and 419 CPU minutes, of which the ten wake runs took 263, and ended SIGNOFF OPEN. With the first detector and three-cycle search steps, CI on clean clones had taken 79.5, 117 and 122 minutes (528 to 679 CPU minutes). The wake times in the table are wall times of that CI run, with every core busy.
+The wake bench sets the CI time. Its frames start at the first cycle after LOCK, and the run ends 27 cycles after LOCK, so at tt it simulates 7.10 us at the fast rate and 14.53 us at the slow rate (8.32 and 16.48 us with the frames at cycle 75). The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly, and reltol 1.5e-3 on the taps bench was slower (268 against 230 CPU seconds at tt) and moved its intervals by up to 1.8 % of a tap. The specification's aim of 30 minutes is not met.
+
+The CI run of 2026-12-24 on a clean clone of the commit that merged the gated tracking controller, with an empty HOME and no other work on the machine, took 66.4 minutes of wall time and 507 CPU minutes (user time of `.ci/run`), over the plan's 440 CPU minutes (`signoff/pending`, ci_cpu). The CPU times of single runs above were read from the processes while CI ran, with every core busy, which makes a run slower than it is alone. The run before it, with the frames at cycle 75 and before the samplers' compensation, took 55.2 minutes and 419 CPU minutes. With the first detector and three-cycle search steps, CI on clean clones had taken 79.5, 117 and 122 minutes (528 to 679 CPU minutes).
 
 ## Tools
 
