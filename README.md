@@ -161,7 +161,7 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 
 The wake bench sets the CI time. Its frames start at the first cycle after LOCK, and the run ends 27 cycles after LOCK, so at tt it simulates 7.10 us at the fast rate and 14.53 us at the slow rate (8.32 and 16.48 us with the frames at cycle 75). The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly, and reltol 1.5e-3 on the taps bench was slower (268 against 230 CPU seconds at tt) and moved its intervals by up to 1.8 % of a tap. The specification's aim of 30 minutes is not met.
 
-The CI run of 2026-12-24 on a clean clone of the commit that merged the gated tracking controller, with an empty HOME and no other work on the machine, took 66.4 minutes of wall time and 507 CPU minutes (user time of `.ci/run`), over the plan's 440 CPU minutes (`signoff/pending`, ci_cpu). The CPU times of single runs above were read from the processes while CI ran, with every core busy, which makes a run slower than it is alone. The run before it, with the frames at cycle 75 and before the samplers' compensation, took 55.2 minutes and 419 CPU minutes. With the first detector and three-cycle search steps, CI on clean clones had taken 79.5, 117 and 122 minutes (528 to 679 CPU minutes).
+The CI run of 2026-12-24 on a clean clone of the commit that merged the gated tracking controller, with an empty HOME and no other work on the machine, took 66.4 minutes of wall time and 507 CPU minutes (user time of `.ci/run`), over the plan's 440 CPU minutes (`signoff/pending`, ci_cpu). The run of the next commit, which put lock_slow in `signoff/pending` and changed only documents, took 67.3 minutes and 513 CPU minutes, gave the same figures and ended SIGNOFF OPEN. The CPU times of single runs above were read from the processes while CI ran, with every core busy, which makes a run slower than it is alone. The run before it, with the frames at cycle 75 and before the samplers' compensation, took 55.2 minutes and 419 CPU minutes. With the first detector and three-cycle search steps, CI on clean clones had taken 79.5, 117 and 122 minutes (528 to 679 CPU minutes).
 
 ## Tools
 
