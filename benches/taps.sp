@@ -4,8 +4,11 @@
 * the coarse code that the controller locks to at tt, fast rate (wake bench)
 .param coarse_code=49 fine_code=32
 .param switch={0.23*period}
+* The last read, code 4 in cycle 9, comes about 0.7 periods after its CLK edge at tt (the lead
+* delay is about two taps) and about 1.0 period at ss, where the fixed code's taps are 1.4
+* times as long.
 .options num_threads=1 klu
-.tran 20p {period/4 + 21*period} 0 250p
+.tran 20p {period/4 + 10.2*period} 0 250p
 
 .include $ROOT/spice/bugtick_unit.spice
 .include $ROOT/spice/bugtick_array.spice
@@ -60,54 +63,76 @@ xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 t0 t1 t2 t3 t4 t5 t6 muxout vdda 0 bugtick_
 * load of the mux output: the reset core of the flip-flop
 xsrff ph0 muxout 0 0 0 pwm vdda 0 bugtick_srff
 
-* thermometer code j held from cycle 2j+4 on, switched at 0.23 of the cycle as the sequencer
-* does; the mux latches it at ph4, and cycle 2j+5 is read with code j alone
-vt0 t0_src 0 pwl(0 0 {period/4 + 6*period + switch} 0 {period/4 + 6*period + switch + 150p} {vdd})
+* THERM as the sequencer's back-to-back frames drive it: a new code at 0.23 of a cycle, which
+* the mux captures at that cycle's ph4. A code of 0 to 3 is read in the cycle after its
+* capture, before the next one; a code of 5 to 7 in its capture cycle, after ph4, from a code
+* whose phase is low at ph4, so that the mux output does not rise ahead of the edge; code 4
+* is read at ph4 a cycle after its capture, with THERM held. THERM is 3 from the start and
+* steps 2, 1, 0, 5, 6, 7, 4 in cycles 2 to 8 (cycle n starts at period/4 + n*period). Reads:
+* code 3 in cycle 2, 2 in 3, 1 in 4, 0 in 5, 5 in 5, 6 in 6, 7 in 7 and 4 in 9: ten cycles
+* from rest, where the old schedule of two cycles a code after five from rest took twenty-one.
+vt0 t0_src 0 pwl(0 {vdd} {period/4 + 4*period + switch} {vdd} {period/4 + 4*period + switch + 150p} 0 {period/4 + 5*period + switch} 0 {period/4 + 5*period + switch + 150p} {vdd})
 rt0 t0_src t0 1k
-vt1 t1_src 0 pwl(0 0 {period/4 + 8*period + switch} 0 {period/4 + 8*period + switch + 150p} {vdd})
+vt1 t1_src 0 pwl(0 {vdd} {period/4 + 3*period + switch} {vdd} {period/4 + 3*period + switch + 150p} 0 {period/4 + 5*period + switch} 0 {period/4 + 5*period + switch + 150p} {vdd})
 rt1 t1_src t1 1k
-vt2 t2_src 0 pwl(0 0 {period/4 + 10*period + switch} 0 {period/4 + 10*period + switch + 150p} {vdd})
+vt2 t2_src 0 pwl(0 {vdd} {period/4 + 2*period + switch} {vdd} {period/4 + 2*period + switch + 150p} 0 {period/4 + 5*period + switch} 0 {period/4 + 5*period + switch + 150p} {vdd})
 rt2 t2_src t2 1k
-vt3 t3_src 0 pwl(0 0 {period/4 + 12*period + switch} 0 {period/4 + 12*period + switch + 150p} {vdd})
+vt3 t3_src 0 pwl(0 0 {period/4 + 5*period + switch} 0 {period/4 + 5*period + switch + 150p} {vdd})
 rt3 t3_src t3 1k
-vt4 t4_src 0 pwl(0 0 {period/4 + 14*period + switch} 0 {period/4 + 14*period + switch + 150p} {vdd})
+vt4 t4_src 0 pwl(0 0 {period/4 + 5*period + switch} 0 {period/4 + 5*period + switch + 150p} {vdd} {period/4 + 8*period + switch} {vdd} {period/4 + 8*period + switch + 150p} 0)
 rt4 t4_src t4 1k
-vt5 t5_src 0 pwl(0 0 {period/4 + 16*period + switch} 0 {period/4 + 16*period + switch + 150p} {vdd})
+vt5 t5_src 0 pwl(0 0 {period/4 + 6*period + switch} 0 {period/4 + 6*period + switch + 150p} {vdd} {period/4 + 8*period + switch} {vdd} {period/4 + 8*period + switch + 150p} 0)
 rt5 t5_src t5 1k
-vt6 t6_src 0 pwl(0 0 {period/4 + 18*period + switch} 0 {period/4 + 18*period + switch + 150p} {vdd})
+vt6 t6_src 0 pwl(0 0 {period/4 + 7*period + switch} 0 {period/4 + 7*period + switch + 150p} {vdd} {period/4 + 8*period + switch} {vdd} {period/4 + 8*period + switch + 150p} 0)
 rt6 t6_src t6 1k
 
-* Time the mux output edge of code j launched by the CLK edge of cycle 2j+5, and the tap
-* buffers' last interval in cycle 5. Each search starts a tap after the edge, after any
-* phase launched a cycle earlier, and ph8 is the first edge after ph7.
+* Each read is timed from ph0 of its own cycle, from half a tap before the phase that it
+* selects, with the tap taken from the fixed code's total delay D8 (ph0 to ph8, cycle 2).
+* Interval j (1 to 7) is the difference of the reads of codes j and j-1. Interval 8 runs from
+* the read of code 7 to the next cycle's read of code 0 with the fixed code's lock error
+* taken out, as the loop would: D8 plus the read of code 0 less the read of code 7.
 .csparam period={period}
 .csparam half={vdd/2}
-.save v(muxout) v(ph7) v(ph8)
+.save v(muxout) v(ph0) v(ph8)
 
 .control
 set num_threads=1
 run
-let start = period/4 + period/8
+let cycles = vector(8)
+let cycles[0] = 5
+let cycles[1] = 4
+let cycles[2] = 3
+let cycles[3] = 2
+let cycles[4] = 9
+let cycles[5] = 5
+let cycles[6] = 6
+let cycles[7] = 7
+let from = period/4 + 2*period
+meas tran ph0ref when v(ph0)=$&half rise=1 td=$&from
+let from = ph0ref + period/2
+meas tran ph8ref when v(ph8)=$&half rise=1 td=$&from
+let d8 = ph8ref - ph0ref
+let tapx = d8/8
+let reads = vector(8)
 let j = 0
-let edges = vector(8)
 while j < 8
-  let from = start + (2*j + 5)*period
+  let from = period/4 + cycles[j]*period
+  meas tran ph0at when v(ph0)=$&half rise=1 td=$&from
+  let from = ph0at + (j - 0.5)*tapx
   meas tran edge when v(muxout)=$&half rise=1 td=$&from
-  let edges[j] = edge
+  let reads[j] = edge - ph0at
   let j = j + 1
 end
-let from = start + 5*period
-meas tran ph7at when v(ph7)=$&half rise=1 td=$&from
-meas tran ph8at when v(ph8)=$&half rise=1 td=$&ph7at
 let tap = period/8
-let interval1_pct = (edges[1] - edges[0] - 2*period)/tap*100
-let interval2_pct = (edges[2] - edges[1] - 2*period)/tap*100
-let interval3_pct = (edges[3] - edges[2] - 2*period)/tap*100
-let interval4_pct = (edges[4] - edges[3] - 2*period)/tap*100
-let interval5_pct = (edges[5] - edges[4] - 2*period)/tap*100
-let interval6_pct = (edges[6] - edges[5] - 2*period)/tap*100
-let interval7_pct = (edges[7] - edges[6] - 2*period)/tap*100
-let interval8_pct = (ph8at - ph7at)/tap*100
+let interval1_pct = (reads[1] - reads[0])/tap*100
+let interval2_pct = (reads[2] - reads[1])/tap*100
+let interval3_pct = (reads[3] - reads[2])/tap*100
+let interval4_pct = (reads[4] - reads[3])/tap*100
+let interval5_pct = (reads[5] - reads[4])/tap*100
+let interval6_pct = (reads[6] - reads[5])/tap*100
+let interval7_pct = (reads[7] - reads[6])/tap*100
+let interval8_pct = (d8 + reads[0] - reads[7])/tap*100
+let fixed_code_lock_error_pct = (d8 - period)/period*100
 echo interval1_pct = $&interval1_pct
 echo interval2_pct = $&interval2_pct
 echo interval3_pct = $&interval3_pct
@@ -116,5 +141,6 @@ echo interval5_pct = $&interval5_pct
 echo interval6_pct = $&interval6_pct
 echo interval7_pct = $&interval7_pct
 echo interval8_pct = $&interval8_pct
+echo fixed_code_lock_error_pct = $&fixed_code_lock_error_pct
 .endc
 .end

@@ -151,12 +151,12 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - Only the tap nodes carried wire estimates, the edge bench loaded each phase with 3 fF against about 7 fF for a mux leg, the taps bench timed interval 8 at the tap buffers at an unlocked code, and the logic drove the mux and flip-flop straight from the bridge.
      - medium
      - Route estimates on every net longer than a cell, real cells as loads, interval 8 through the mux at a locked code, and every logic output through a code driver on VDDA.
-     - Code drivers on VDDA in the whole circuit, present. Taps and edge benches with real loads and interval 8 through the mux at a locked code, to come.
+     - Code drivers on VDDA in the whole circuit, present. Taps bench with interval 8 through the mux, present, at the tt locked code at every corner. Edge bench with real loads and the taps bench at each corner's own locked code, to come.
    * - R29
      - The last CI run took 112.6 of its 120 minutes, 486 CPU minutes of which were the ten wake runs, so the drawn array and the model could not be added.
      - high
      - Frames start at LOCK, a search step takes two cycles, the taps bench runs the fewest cycles that time eight intervals, and the model runs inside the wake bench's runs.
-     - CI time and each bench's CPU time in the README, present. Wake bench frames from the first cycle after LOCK, present. The shorter taps bench, to come.
+     - CI time and each bench's CPU time in the README, present. Wake bench frames from the first cycle after LOCK, present. The taps bench in ten cycles with the eight codes read through the mux, present.
    * - R30
      - A search step waited one cycle more than its decision needs, about 27 cycles (2.2 us at the fast rate) over a wake.
      - low
