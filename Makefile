@@ -21,7 +21,7 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # Write the generated sheets again from their scripts
-GENERATED := delay term codedrv strongarm chopper smpload
+GENERATED := delay term codedrv strongarm chopper smpload mux
 sheets:
 	for name in $(GENERATED); do python3 cells/gen/$$name.py > cells/bugtick_$$name.sch; done
 

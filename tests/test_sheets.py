@@ -9,7 +9,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-@pytest.mark.parametrize("name", ["delay", "term", "codedrv", "strongarm", "chopper", "smpload"])
+@pytest.mark.parametrize("name", ["delay", "term", "codedrv", "strongarm", "chopper", "smpload", "mux"])
 def test_sheet_matches_its_script(name):
     print("regenerating cells/bugtick_%s.sch" % name)
     written = subprocess.run([sys.executable, os.path.join(ROOT, "cells", "gen", name + ".py")],

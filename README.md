@@ -18,7 +18,7 @@ PD -> wake reset (on VDD) -> reset of controller and sequencer
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The figures are from the CI run of 2026-12-24 on a clean clone of the commit that merged the gated tracking controller, the samplers' compensation and the frames started at LOCK. That run failed on lock_slow alone, which now stands in `signoff/pending`. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The figures are from the CI run of 2026-12-24 on a clean clone of the commit that merged the gated tracking controller, the samplers' compensation and the frames started at LOCK. That run failed on lock_slow alone, from one late cycle that the multiplexer's THERM register caused; the register now has keepers and the late cycle is gone in the same run (see below), so lock_slow is no longer listed as pending. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The power-down current of the whole IP is the leakage row plus the wake reset bl
 
 ### Whole circuit
 
-The whole circuit (1,813 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks and tracks, and from the first cycle after LOCK it runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. ngspice can run only one Icarus co-simulation, so the frames come from a bench-only top around the product logic in that co-simulation (`benches/bugtick_wake_frames.sv`). It samples LOCK on rising CLK as the sequencer samples START, and the START, MATCH and CODE pins are tied low. The deck pauses the transient when LOCK rises and ends it 27 cycles later, about a cycle after the last frame's pulse. Without LOCK the run ends at cycle 102 and the measurement fails. The measurement finds the frames from the first rising CLK after LOCK, reads each frame's code from THERM, and fails if a frame or its pulse is missing or the run ended before the last frame.
+The whole circuit (1,827 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks and tracks, and from the first cycle after LOCK it runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. ngspice can run only one Icarus co-simulation, so the frames come from a bench-only top around the product logic in that co-simulation (`benches/bugtick_wake_frames.sv`). It samples LOCK on rising CLK as the sequencer samples START, and the START, MATCH and CODE pins are tied low. The deck pauses the transient when LOCK rises and ends it 27 cycles later, about a cycle after the last frame's pulse. Without LOCK the run ends at cycle 102 and the measurement fails. The measurement finds the frames from the first rising CLK after LOCK, reads each frame's code from THERM, and fails if a frame or its pulse is missing or the run ended before the last frame.
 
 The figures below are from the schematic, printed by the CI run of 2026-12-24 on a clean clone (`.ci/run`, `signoff run signoff/bugtick.toml`) of the commit that merged the gated tracking controller, with the samplers' compensation and the frames started at LOCK.
 
@@ -75,11 +75,13 @@ With the samplers' offset compensated, the locked delay sits a few tens of picos
 
 The whole-circuit bench resolves a detector decision only as finely as its time step allows. The edge bench, run once at tt without mismatch under the wake deck's settings (KLU, reltol 1.5e-3, a 250 ps step limit) instead of its own (a 10 ps limit), moved the flip point by about 20 ps in both chop states, from 59.8 ps to 79.8 ps (schematic, `signoff sim` with a copy of the edge deck that carries the wake deck's options, 2026-12-23). Every U8 decision in the wake bench therefore carries about 20 ps of numerical error, against a lock limit of 203 ps at the fast rate. The first comparator, which compared two ramps, had moved by up to 110 ps under the same settings.
 
+The multiplexer captures THERM at the rising edge of ph4 in one true-single-phase-clock flip-flop a bit, whose output stage floats while its clock is low. Without a keeper, at ff_hot and the slow rate a held bit drifted from its rail over that half period, and when THERM fell the second stage's charge sharing lifted it to about 0.7 V, so the seven select inverters drew crossing current from VDDA while the edge ran through U1 to U4; at the wrap from code 7 to code 0 that cycle came out 539 ps long in the wake bench (doc/failures/wake-wrap-glitch.md). Each bit now has a weak keeper (L 1 um) from its restored output back to the output stage. The mux bench runs the multiplexer alone at the slow rate with every bit falling and rising together and prints the largest distance of a held bit from its rail (own row mux_register_hold, at most 0.2 V): 5.7 to 10.5 mV over the five corners with the keepers, and 648 mV at ff_hot without them, the planted fault `tests/faults/mux_register_keeper.patch` (schematic, `signoff sim signoff/bugtick.toml mux`, 2026-12-24).
+
 ![Wake and lock at tt, fast rate](doc/wake_lock_tt.png)
 
 The plot shows the total delay error of each cycle and the coarse code from the tt, fast-rate run above (schematic). It is generated by `doc/plots/wake_lock.py` (`make plots WAKE_RAW=...`) from the raw file of the CI run of 2026-12-24.
 
-The taps bench runs the array and multiplexer at coarse code 49 with F at mid-scale (the code that the controller locks to at tt, fast rate) and steps THERM as the sequencer's back-to-back frames do, one code a cycle, so that it reads all eight codes in ten cycles from rest. Interval 8 runs from the read of code 7 to the read of code 0, with the fixed code's total delay from ph0 to ph8 standing in for the period, as the loop would set it. At tt without mismatch (schematic, `signoff sim signoff/bugtick.toml taps --corner tt --samples 0`, 2026-12-24) the intervals through the multiplexer came out 99.1 % to 101.7 % of a tap, with the fixed code 0.54 % of T long. Over 30 mismatch samples at tt (the same command with its samples) their sigma was 2.23 % to 2.78 % of a tap. A read carries the multiplexer's history: in a trial order of the codes, code 0 read after the same sequence of codes came out 76 ps later when it was first selected in cycle 10 than in cycle 6; the likely cause, not yet measured, is the legs' inner nodes, which float while a leg is not selected (`signoff/pending`, mux_history).
+The taps bench runs the array and multiplexer at coarse code 49 with F at mid-scale (the code that the controller locks to at tt, fast rate) and steps THERM as the sequencer's back-to-back frames do, one code a cycle, so that it reads all eight codes in ten cycles from rest. Interval 8 runs from the read of code 7 to the read of code 0, with the fixed code's total delay from ph0 to ph8 standing in for the period, as the loop would set it. At tt without mismatch (schematic, `signoff sim signoff/bugtick.toml taps --corner tt --samples 0`, 2026-12-24) the intervals through the multiplexer came out 99.3 % to 101.5 % of a tap, with the fixed code 0.54 % of T long. Over 30 mismatch samples at tt (the same command with its samples, run before the THERM register's keepers below were added) their sigma was 2.23 % to 2.78 % of a tap. A read carries the multiplexer's history: in a trial order of the codes, code 0 read after the same sequence of codes came out 76 ps later when it was first selected in cycle 10 than in cycle 6; the likely cause, not yet measured, is the legs' inner nodes, which float while a leg is not selected (`signoff/pending`, mux_history).
 
 ### Edge detector
 
@@ -139,7 +141,7 @@ The cells differ from the plan in a few places, each with a note under `doc/fail
 - Once locked, the controller reads a pair of U8's decisions every four cycles while pairs agree and every sixteen after a split, and the clock of its search and tracking registers is gated (the kit's integrated clock gate in the flow) so that it runs only in the two cycles of a read. U4's sampler is stopped from LOCK until the next wake. The flow's power row assumes the sixteen-cycle rate, since a locked line whose decisions dither splits its pairs; at the four-cycle rate the same routed netlist draws 67.5 uW (the flow's own figure `power_four_cycle_uw`).
 - The wake reset block gates its clock with NOR(CLK, PD) rather than a plain AND, so PD falling while CLK is high makes no extra edge.
 
-The transistor-level leaf cells that are made by a script (delay cell, terminator, code driver, sampler, chopper and sampled-phase dummy) are written by `cells/gen/*.py` into `cells/*.sch` (`make sheets`). Each device carries the reason for its size, port nets are labelled, and every inner net is drawn as wires from each terminal to a named bus of that net below the devices.
+The transistor-level leaf cells that are made by a script (delay cell, terminator, code driver, sampler, chopper, sampled-phase dummy and multiplexer) are written by `cells/gen/*.py` into `cells/*.sch` (`make sheets`). Each device carries the reason for its size, port nets are labelled, and every inner net is drawn as wires from each terminal to a named bus of that net below the devices.
 
 The review of the plan and the test that covers each finding are in `doc/design_review.rst`.
 
@@ -153,6 +155,7 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 | model | one delay cell at twelve points, the fit, and two model wakes in Icarus | 5 | about 45 s |
 | edge | two delay cells, tap buffers, one unit's chopper and sampler; both chop states searched to 2 ps and four hold reads | 35, and 5 more for the planted steering fault | about 55 s alone, 70 to 85 s in CI |
 | taps | array and multiplexer for ten cycles, eight codes read | 35 | about 1.7 min alone, about 2 min with six other runs |
+| mux | multiplexer and flip-flop alone for seven slow-rate cycles | 5, and 5 more for the planted keeper fault | about 8 s |
 | powerup | header and flip-flop through power-up, twice | 5 | about 20 s |
 | leakage | whole circuit in power-down for 3 us | 1 | about 35 s |
 | logic | Icarus reset, lock and sequencer tests | 1, and 1 more for the planted sequencer fault | about 10 s |
