@@ -216,7 +216,7 @@ The plan of bugtick was reviewed three times before design work, by reviewers wh
      - CI took 79.5, 117 and 122 minutes for the same work, and the two ff slow-rate wake runs started about 45 minutes in and ended it.
      - high
      - The locked limits list the slow-rate wake row first, so its runs start first, and the budget is held in CPU minutes with the times recorded at each landing.
-     - CI time and each bench's CPU time in the README, present.
+     - CI time and each bench's CPU time in the README, present: 58.0 minutes and 432 CPU minutes on a clean clone at the landing of the multiplexer's keepers.
    * - R42
      - Every unit is the same cell, so a high EDGE means that ph0 was high at the unit's clock, which is late for U8 but early for U4.
      - high

@@ -18,7 +18,7 @@ PD -> wake reset (on VDD) -> reset of controller and sequencer
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The figures are from the CI run of 2026-12-24 on a clean clone of the commit that merged the gated tracking controller, the samplers' compensation and the frames started at LOCK. That run failed on lock_slow alone, from one late cycle that the multiplexer's THERM register caused; the register now has keepers and the late cycle is gone in the same run (see below), so lock_slow is no longer listed as pending. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The figures are from the CI run of 2026-12-24 on a clean clone of the commit that added keepers to the multiplexer's THERM register (after the ten-cycle taps bench), which ended SIGNOFF OPEN. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -36,15 +36,16 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 9.34 ns, 0.12 ns | ff -40 C 1.95 V | routed netlist | met |
 | flow_route, flow_antenna | 0 | 0, 0 | | routed netlist | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
-| wake_fast, wake_slow | at most 10 us, 20 us | 5.03 us (ff_hot), 12.89 us (ff_hot, one late cycle, see lock_slow) | worst of five | schematic | met |
+| wake_fast, wake_slow | at most 10 us, 20 us | 5.03 us (ff_hot), 9.93 us (tt) | worst of five | schematic | met |
 | wake_fast_stretch | at most 6 us (stretch) | 5.03 us | ff_hot, worst of five | schematic | stretch, met |
-| lock_fast | within 0.25 % of T | 0.158 % | ff_cold, worst of five | schematic | met |
-| lock_slow | within 0.25 % of T | 0.331 % | ff_hot, one cycle at the THERM wrap (0.077 % or less at the other corners) | schematic | not met, pending |
-| function_typical | at most 5 % of a tap | 1.00 % | tt, fast rate | schematic | met |
-| function_corners | at most 5 % of a tap | 1.00 % | tt, fast rate, worst of ten | schematic | met |
+| lock_fast | within 0.25 % of T | 0.083 % | ff_cold, worst of five | schematic | met |
+| lock_slow | within 0.25 % of T | 0.138 % | ff_cold, worst of five | schematic | met |
+| function_typical | at most 5 % of a tap | 0.76 % | tt, fast rate | schematic | met |
+| function_corners | at most 5 % of a tap | 0.98 % | tt, slow rate, worst of ten | schematic | met |
 | pwm_quiet_fast, pwm_quiet_slow | within 0.2 V of ground | 0.032 V, 0.032 V | ff_hot, worst of five | schematic | met |
-| power_analog | at most 200 uW | 279.9 uW | tt, fast rate | schematic | not met |
-| tap_interval_1 to 8 | sigma at most 1.5 % of a tap | 2.16 % to 2.77 % | tt, 30 samples, at the tt locked code | schematic | not met |
+| power_analog | at most 200 uW | 279.7 uW | tt, fast rate | schematic | not met |
+| tap_interval_1 to 8 | sigma at most 1.5 % of a tap | 2.22 % to 2.83 % | tt, 30 samples, at the tt locked code | schematic | not met |
+| mux_register_hold (own) | at most 0.2 V from a rail | 10.5 mV | ss_cold, worst of five | schematic | met |
 | model_wake, logic_bench | see the specification | | | | pending |
 | thdn_stretch | at most -90 dB (stretch) | not built | | model | pending |
 
@@ -54,24 +55,24 @@ The power-down current of the whole IP is the leakage row plus the wake reset bl
 
 The whole circuit (1,827 MOSFETs with the controller and sequencer in d_cosim) runs in ngspice from the wake bench, `benches/wake.sp`. From PD falling it wakes, locks and tracks, and from the first cycle after LOCK it runs twelve back-to-back two-cycle frames (the eight codes, the wrap 7 to 0, and the pairs 4 to 0 and 0 to 7) through the flip-flop to PWM. ngspice can run only one Icarus co-simulation, so the frames come from a bench-only top around the product logic in that co-simulation (`benches/bugtick_wake_frames.sv`). It samples LOCK on rising CLK as the sequencer samples START, and the START, MATCH and CODE pins are tied low. The deck pauses the transient when LOCK rises and ends it 27 cycles later, about a cycle after the last frame's pulse. Without LOCK the run ends at cycle 102 and the measurement fails. The measurement finds the frames from the first rising CLK after LOCK, reads each frame's code from THERM, and fails if a frame or its pulse is missing or the run ended before the last frame.
 
-The figures below are from the schematic, printed by the CI run of 2026-12-24 on a clean clone (`.ci/run`, `signoff run signoff/bugtick.toml`) of the commit that merged the gated tracking controller, with the samplers' compensation and the frames started at LOCK.
+The figures below are from the schematic, printed by the CI run of 2026-12-24 on a clean clone (`.ci/run`, `signoff run signoff/bugtick.toml`) of the commit that added keepers to the multiplexer's THERM register.
 
 | Corner | Rate | wake_us (cycles) | lock_error_pct | at the ramps | step_error_max_pct | power_uw | PWM before the first frame | tap 0 / tap 8 slope (V/ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | fast | 4.70 (57.8) | 0.088 | 0.090 | 1.00 | 279.9 | 0.026 V | 0.229 / 0.229 |
-| ss_cold | fast | 4.38 (53.8) | 0.049 | 0.123 | 0.98 | 150.5 | 0.030 V | 0.232 / 0.233 |
-| ss_hot | fast | 4.70 (57.8) | 0.089 | -0.056 | 0.93 | 159.4 | 0.029 V | 0.277 / 0.267 |
-| ff_cold | fast | 5.03 (61.8) | 0.158 | 0.179 | 0.53 | 480.9 | 0.023 V | 0.301 / 0.303 |
-| ff_hot | fast | 5.03 (61.8) | 0.067 | -0.081 | 0.59 | 473.2 | 0.032 V | 0.287 / 0.290 |
-| tt | slow | 9.93 (61.0) | 0.077 | 0.070 | 0.25 | 268.6 | 0.026 V | 0.117 / 0.119 |
-| ss_cold | slow | 9.28 (57.0) | 0.017 | 0.056 | 0.77 | 147.1 | 0.030 V | 0.075 / 0.074 |
-| ss_hot | slow | 8.96 (55.0) | 0.053 | -0.086 | 0.56 | 152.7 | 0.029 V | 0.140 / 0.130 |
-| ff_cold | slow | 9.61 (59.0) | 0.067 | 0.066 | 0.48 | 462.1 | 0.023 V | 0.161 / 0.160 |
-| ff_hot | slow | 12.89 (79.2) | 0.331 | 0.194 | 0.98 | 458.0 | 0.032 V | 0.146 / 0.147 |
+| tt | fast | 4.70 (57.8) | 0.077 | 0.070 | 0.76 | 279.7 | 0.026 V | 0.230 / 0.230 |
+| ss_cold | fast | 4.38 (53.8) | 0.054 | 0.120 | 0.75 | 150.6 | 0.030 V | 0.232 / 0.233 |
+| ss_hot | fast | 4.70 (57.8) | 0.068 | -0.087 | 0.93 | 159.7 | 0.029 V | 0.277 / 0.268 |
+| ff_cold | fast | 5.03 (61.8) | 0.083 | 0.101 | 0.39 | 477.6 | 0.023 V | 0.302 / 0.303 |
+| ff_hot | fast | 5.03 (61.8) | 0.054 | -0.090 | 0.64 | 472.5 | 0.032 V | 0.287 / 0.289 |
+| tt | slow | 9.93 (61.0) | 0.071 | 0.056 | 0.98 | 269.3 | 0.026 V | 0.117 / 0.119 |
+| ss_cold | slow | 9.28 (57.0) | -0.038 | 0.057 | 0.62 | 147.1 | 0.030 V | 0.075 / 0.074 |
+| ss_hot | slow | 8.96 (55.0) | 0.063 | -0.087 | 0.57 | 153.0 | 0.029 V | 0.140 / 0.131 |
+| ff_cold | slow | 9.61 (59.0) | 0.138 | 0.142 | 0.47 | 461.9 | 0.023 V | 0.160 / 0.160 |
+| ff_hot | slow | 9.61 (59.0) | 0.031 | -0.128 | 0.86 | 453.0 | 0.032 V | 0.146 / 0.147 |
 
 wake_us runs from PD falling to LOCK, or to the last cycle outside 0.25 % of T after it. lock_error_pct is the worst cycle from LOCK to the end of the run (27 cycles), timed from ph0 to ph8 at half the supply, where U8 locks the line and the mux reads it, and the next column gives the same at the P/N crossings of tap 0 and tap 8. step_error_max_pct is the worst of the eleven steps between the twelve frames in % of T/8, and power_uw the supply power while the frames run. The power row is judged at tt only, where it is over the limit because the delay cells' nodes carry about 230 fF each.
 
-With the samplers' offset compensated, the locked delay sits a few tens of picoseconds long at every corner (median 23 to 35 ps after LOCK at the ff corners and tt) instead of about 100 ps short. At ff_hot, slow rate, one cycle came out 0.331 % long at the wrap from code 7 to code 0, with no code change in it, and set both lock_slow and that run's wake time (`doc/failures/wake-wrap-glitch.md`). Before these changes the same CI figures were -0.114 % (tt) to -0.159 % (ff_hot) at the fast rate and -0.065 % to -0.093 % at the slow rate, with 4.70 us and 9.93 us at tt.
+With the samplers' offset compensated, the locked delay sits a few tens of picoseconds long at every corner (median 23 to 35 ps after LOCK at the ff corners and tt) instead of about 100 ps short. In the CI run before the multiplexer's keepers, one cycle at ff_hot, slow rate, came out 0.331 % long at the wrap from code 7 to code 0 and set both lock_slow and that run's wake time, 12.89 us (`doc/failures/wake-wrap-glitch.md`); with the keepers that run gave 0.031 % and 9.61 us, and the worst corner at the fast rate moved from 0.158 % to 0.083 % (ff_cold). Before these changes the same CI figures were -0.114 % (tt) to -0.159 % (ff_hot) at the fast rate and -0.065 % to -0.093 % at the slow rate, with 4.70 us and 9.93 us at tt.
 
 The whole-circuit bench resolves a detector decision only as finely as its time step allows. The edge bench, run once at tt without mismatch under the wake deck's settings (KLU, reltol 1.5e-3, a 250 ps step limit) instead of its own (a 10 ps limit), moved the flip point by about 20 ps in both chop states, from 59.8 ps to 79.8 ps (schematic, `signoff sim` with a copy of the edge deck that carries the wake deck's options, 2026-12-23). Every U8 decision in the wake bench therefore carries about 20 ps of numerical error, against a lock limit of 203 ps at the fast rate. The first comparator, which compared two ramps, had moved by up to 110 ps under the same settings.
 
@@ -81,7 +82,7 @@ The multiplexer captures THERM at the rising edge of ph4 in one true-single-phas
 
 The plot shows the total delay error of each cycle and the coarse code from the tt, fast-rate run above (schematic). It is generated by `doc/plots/wake_lock.py` (`make plots WAKE_RAW=...`) from the raw file of the CI run of 2026-12-24.
 
-The taps bench runs the array and multiplexer at coarse code 49 with F at mid-scale (the code that the controller locks to at tt, fast rate) and steps THERM as the sequencer's back-to-back frames do, one code a cycle, so that it reads all eight codes in ten cycles from rest. Interval 8 runs from the read of code 7 to the read of code 0, with the fixed code's total delay from ph0 to ph8 standing in for the period, as the loop would set it. At tt without mismatch (schematic, `signoff sim signoff/bugtick.toml taps --corner tt --samples 0`, 2026-12-24) the intervals through the multiplexer came out 99.3 % to 101.5 % of a tap, with the fixed code 0.54 % of T long. Over 30 mismatch samples at tt (the same command with its samples, run before the THERM register's keepers below were added) their sigma was 2.23 % to 2.78 % of a tap. A read carries the multiplexer's history: in a trial order of the codes, code 0 read after the same sequence of codes came out 76 ps later when it was first selected in cycle 10 than in cycle 6; the likely cause, not yet measured, is the legs' inner nodes, which float while a leg is not selected (`signoff/pending`, mux_history).
+The taps bench runs the array and multiplexer at coarse code 49 with F at mid-scale (the code that the controller locks to at tt, fast rate) and steps THERM as the sequencer's back-to-back frames do, one code a cycle, so that it reads all eight codes in ten cycles from rest. Interval 8 runs from the read of code 7 to the read of code 0, with the fixed code's total delay from ph0 to ph8 standing in for the period, as the loop would set it. At tt without mismatch (schematic, `signoff sim signoff/bugtick.toml taps --corner tt --samples 0`, 2026-12-24) the intervals through the multiplexer came out 99.3 % to 101.5 % of a tap, with the fixed code 0.54 % of T long. Over 30 mismatch samples at tt their sigma was 2.22 % to 2.83 % of a tap in CI (2.23 % to 2.78 % in a run of its own before the THERM register's keepers below). A read carries the multiplexer's history: in a trial order of the codes, code 0 read after the same sequence of codes came out 76 ps later when it was first selected in cycle 10 than in cycle 6; the likely cause, not yet measured, is the legs' inner nodes, which float while a leg is not selected (`signoff/pending`, mux_history).
 
 ### Edge detector
 
@@ -164,7 +165,7 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 
 The wake bench sets the CI time. Its frames start at the first cycle after LOCK, and the run ends 27 cycles after LOCK, so at tt it simulates 7.10 us at the fast rate and 14.53 us at the slow rate (8.32 and 16.48 us with the frames at cycle 75). The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly, and reltol 1.5e-3 on the taps bench was slower (268 against 230 CPU seconds at tt, on the bench's earlier 21 cycles) and moved its intervals by up to 1.8 % of a tap. The taps bench keeps its 250 ps step limit: at 500 ps its intervals at tt moved by up to 1.6 % of a tap and at 1 ns by up to 7.8 %. The specification's aim of 30 minutes is not met.
 
-The CI run of 2026-12-24 on a clean clone of the commit that merged the gated tracking controller, with an empty HOME and no other work on the machine, took 66.4 minutes of wall time and 507 CPU minutes (user time of `.ci/run`), over the plan's 440 CPU minutes (`signoff/pending`, ci_cpu). The run of the next commit, which put lock_slow in `signoff/pending` and changed only documents, took 67.3 minutes and 513 CPU minutes, gave the same figures and ended SIGNOFF OPEN. The CPU times of single runs above were read from the processes while CI ran, with every core busy, which makes a run slower than it is alone. The run before it, with the frames at cycle 75 and before the samplers' compensation, took 55.2 minutes and 419 CPU minutes. With the first detector and three-cycle search steps, CI on clean clones had taken 79.5, 117 and 122 minutes (528 to 679 CPU minutes).
+The CI run of 2026-12-24 on a clean clone of the commit that added the multiplexer's keepers, with an empty HOME and no other work on the machine, took 58.0 minutes of wall time and 432 CPU minutes of user time (434.6 with system time) of `.ci/run`, within the plan's 440 CPU minutes and 80 minutes, and ended SIGNOFF OPEN; the longest single run, the wake at ff_cold, slow rate, took 41.4 minutes from the writing of its deck to that of its measurement, read from the files' times in the clean clone, under the plan's 45. The taps bench's ten cycles in place of twenty-one brought it down from the run before, of the commit that merged the gated tracking controller, which took 66.4 minutes and 507 CPU minutes (67.3 and 513 in the run of the commit after it). The CPU times of single runs above were read from the processes while CI ran, with every core busy, which makes a run slower than it is alone. With the frames at cycle 75 and before the samplers' compensation, CI took 55.2 minutes and 419 CPU minutes, and with the first detector and three-cycle search steps 79.5, 117 and 122 minutes (528 to 679 CPU minutes).
 
 ## Tools
 
