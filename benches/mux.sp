@@ -51,7 +51,7 @@ xsrff ph0 muxout 0 0 0 pwm vdda 0 bugtick_srff
 set num_threads=1
 run
 * distance of each register output from its nearer rail, over each cycle from 3 ns after the
-* capture at ph4 to just before the next, in cycles 1 to 6
+* capture at ph4 to just before the next, in cycles 1 to 5
 let worst = 0
 let k = 0
 while k < 7
