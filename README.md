@@ -18,7 +18,7 @@ PD -> wake reset (on VDD) -> reset of controller and sequencer
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The figures are from the CI run of 2026-12-24 on a clean clone of the commit that added keepers to the multiplexer's THERM register (after the ten-cycle taps bench), which ended SIGNOFF OPEN. No row has been simulated on a drawn layout yet. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and was printed by `signoff run signoff/bugtick.toml` in CI unless the row names another run. The figures are from the CI run of 2026-12-24 on a clean clone of the commit that added keepers to the multiplexer's THERM register (after the ten-cycle taps bench), which ended SIGNOFF OPEN. No row has been simulated on a drawn layout yet. The estimated wire loads are the same at every corner, because no bench applies the corners' wire_scale (1.15 at ss, 0.85 at ff) to them yet, which stands in `signoff/pending`. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The taps bench runs the array and multiplexer at coarse code 49 with F at mid-sc
 
 ### Edge detector
 
-Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low), and U4 from LOCK until the next wake, without a gate in any sampler's clock path, and the same enable holds the unit's chop toggle through a NAND on the toggle's clock. U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell.
+Each unit's detector is a StrongARM sampler clocked straight by the unit's own phase. It samples a sharp phase through a chopper, which swaps the sampled phase and its complement at the sampler's inputs on alternate cycles. A toggle on the falling edge of the phase sets the chop state, and the same state steers the sampler's decision into its output latch while the sampler is in reset, so EDGE changes only when the corrected decision does and holds for a whole period. An enable in series with the sampler's tail stops the statistics units (STAT low), and U4 from LOCK until the next wake, without a gate in any sampler's clock path, and the same enable holds the unit's chop toggle through a NAND on the toggle's clock. An enable that changes while its unit's phase is high is the exception. Falling, it clocks the chop toggle, so a stopped unit's EDGE can show the inverse of its last decision. Rising, it starts a decision at once. Discard the first decision after STAT rises, and read no EDGE of a stopped unit (EDGE[4] after LOCK). U8 samples ph0 one period later, so EDGE[8] high means that the line is late; U4 samples ph0 through a local inverter, so EDGE[4] high means that tap 4 rose after ph0 fell.
 
 The sampler decides some time after its clock crosses mid-supply, so on its own it reads a phase that rose up to about 60 ps after its clock as early (59 ps at tt and 104 ps at ss_hot, nominal), and U8 would lock the line that much short of T, all of it in interval 8. The chopper therefore takes the sampled phase through two inverters before its swap, the first with a long nfet (L 0.65 um), which delay the sampled crossing by about as much as the sampler's late decision and track it over the corners. Every phase carries two loads of that inverter: ph0 carries U8's chopper and the local inverter for U4, which is built the same way, and every other phase carries two dummies (`bugtick_smpload`).
 
@@ -120,15 +120,15 @@ The model figures come from the model bench on the schematic at tt (`signoff sim
 | VDD, VSS | supply | 1.62 V to 1.98 V. VDDA is internal, behind the power-down header. |
 | CLK | in | Counter clock, 12.288 MHz or 6.144 MHz, duty cycle 40 % to 60 %. |
 | SLOW | in | High selects the 6.144 MHz range. Change it only while PD is high. |
-| PD | in | High powers the line and its logic down. LOCK falls at once. |
+| PD | in | High powers the line and its logic down. LOCK falls at once. Hold PD high while VDD comes up. The logic is reset only by PD, so a line powered up with PD low can hold LOCK high without ever locking. |
 | STAT | in | High clocks the statistics detectors U0 to U3 and U5 to U7. |
 | START | in | Frame start, one CLK cycle. The pulse rises at ph0 of the next cycle. |
 | MATCH | in | One CLK cycle, one or more cycles after START. The pulse falls in the cycle after it. |
 | CODE[2:0] | in | The pulse falls at phase CODE. Hold it from START to MATCH. |
 | REF | in | Asynchronous reference for the statistics detectors. Tie it low when unused. |
 | PWM | out | The pulse, cycles from START to MATCH times T plus CODE times T/8. Low while LOCK is low. |
-| LOCK | out | High once the line is locked. |
-| EDGE[8:0] | out | Detector decisions, one per unit, each valid for a whole period after its phase rises. |
+| LOCK | out | High once the line is locked. The lock rows hold at a steady supply and temperature. After LOCK the coarse code is frozen and the fine code F (eight times FINE plus the vernier units that are on) moves by one unit at most every four cycles. A supply or temperature step therefore takes the line out of 0.25 % of T until F has followed it, and a change beyond the tracking range leaves it out. LOCK stays high until the next wake in either case, so raise PD to lock the line again after such a change. |
+| EDGE[8:0] | out | Detector decisions, one per unit, each valid for a whole period after its phase rises. The first decision after STAT rises, and EDGE of a stopped unit, are not valid. |
 
 ## Design notes
 
