@@ -165,7 +165,7 @@ CI builds the netlists and the logic, runs the tests, and runs `signoff run` wit
 
 The wake bench sets the CI time. Its frames start at the first cycle after LOCK, and the run ends 27 cycles after LOCK, so at tt it simulates 7.10 us at the fast rate and 14.53 us at the slow rate (8.32 and 16.48 us with the frames at cycle 75). The wake bench runs with reltol 1.5e-3, which is about 1.25 times faster than the default and moved the tap 0 and tap 8 crossings by at most 9 ps over the first 1.5 us at tt. Device bypass was tried and rejected, because it changed the waveforms grossly, and reltol 1.5e-3 on the taps bench was slower (268 against 230 CPU seconds at tt, on the bench's earlier 21 cycles) and moved its intervals by up to 1.8 % of a tap. The taps bench keeps its 250 ps step limit: at 500 ps its intervals at tt moved by up to 1.6 % of a tap and at 1 ns by up to 7.8 %. The specification's aim of 30 minutes is not met.
 
-The CI run of 2026-12-24 on a clean clone of the commit that added the multiplexer's keepers, with an empty HOME and no other work on the machine, took 58.0 minutes of wall time and 432 CPU minutes of user time (434.6 with system time) of `.ci/run`, within the plan's 440 CPU minutes and 80 minutes, and ended SIGNOFF OPEN; the longest single run, the wake at ff_cold, slow rate, took 41.4 minutes from the writing of its deck to that of its measurement, read from the files' times in the clean clone, under the plan's 45. The taps bench's ten cycles in place of twenty-one brought it down from the run before, of the commit that merged the gated tracking controller, which took 66.4 minutes and 507 CPU minutes (67.3 and 513 in the run of the commit after it). The CPU times of single runs above were read from the processes while CI ran, with every core busy, which makes a run slower than it is alone. With the frames at cycle 75 and before the samplers' compensation, CI took 55.2 minutes and 419 CPU minutes, and with the first detector and three-cycle search steps 79.5, 117 and 122 minutes (528 to 679 CPU minutes).
+The CI run of 2026-12-24 on a clean clone of the commit that added the multiplexer's keepers, with an empty HOME and no other work on the machine, took 58.0 minutes of wall time and 432 CPU minutes of user time (434.6 with system time) of `.ci/run`, within the plan's 440 CPU minutes and 80 minutes, and ended SIGNOFF OPEN; the longest single run, the wake at ff_cold, slow rate, took 41.4 minutes from the writing of its deck to that of its measurement, read from the files' times in the clean clone, under the plan's 45. The taps bench's ten cycles in place of twenty-one brought it down from the run before, of the commit that merged the gated tracking controller, which took 66.4 minutes and 507 CPU minutes (67.3 and 513 in the run of the commit after it). The CPU times of single runs above were read from the processes while CI ran, with every core busy, which makes a run slower than it is alone. The CI run of 2026-12-25 on a clean clone of the commit that stated in this README when EDGE is not valid, with the same circuits and benches and the same figures, took 73.2 minutes of wall time and 554.6 CPU minutes of user time, over the plan's 440 CPU minutes, and its longest run, the wake at ff_cold, slow rate, took 54.3 minutes, over the plan's 45. Both figures are about 1.3 times those of the run of 2026-12-24, and the overrun stands in `signoff/pending`. With the frames at cycle 75 and before the samplers' compensation, CI took 55.2 minutes and 419 CPU minutes, and with the first detector and three-cycle search steps 79.5, 117 and 122 minutes (528 to 679 CPU minutes).
 
 ## Tools
 
